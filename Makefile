@@ -1,0 +1,29 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := tx_stack rx_stack shunt_stack driver
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists test clean
+all: netlists seq-synth seq-cosim
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem and starts badly when many run in the same second
+build/netlist/%.spice: xschem/%.sch | build/netlist
+	mkdir -p $(HOME)/.xschem
+	cd build/netlist && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o . ../../$<
+	grep -q '^\.subckt $*' $@
+
+build/netlist:
+	mkdir -p $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+-include mk/seq.mk
