@@ -65,233 +65,233 @@ foreach phase 0 90 180 270
 
   * DEVICE VOLTAGES
   let peak = vecmax(abs(v(xdut.xtx.n1)-v(xdut.xtx.n2)))
-  if peak > vds
+  if peak gt vds
     let vds = peak
   end
   let peak = vecmax(abs(v(xdut.xtx.g1)-v(xdut.xtx.n1)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xtx.g1)-v(xdut.xtx.n2)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xtx.n2)-v(xdut.xtx.n3)))
-  if peak > vds
+  if peak gt vds
     let vds = peak
   end
   let peak = vecmax(abs(v(xdut.xtx.g2)-v(xdut.xtx.n2)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xtx.g2)-v(xdut.xtx.n3)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xtx.n3)-v(xdut.xtx.n4)))
-  if peak > vds
+  if peak gt vds
     let vds = peak
   end
   let peak = vecmax(abs(v(xdut.xtx.g3)-v(xdut.xtx.n3)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xtx.g3)-v(xdut.xtx.n4)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xrx.n1)-v(xdut.xrx.n2)))
-  if peak > vds
+  if peak gt vds
     let vds = peak
   end
   let peak = vecmax(abs(v(xdut.xrx.g1)-v(xdut.xrx.n1)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xrx.g1)-v(xdut.xrx.n2)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xrx.n2)-v(xdut.xrx.n3)))
-  if peak > vds
+  if peak gt vds
     let vds = peak
   end
   let peak = vecmax(abs(v(xdut.xrx.g2)-v(xdut.xrx.n2)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xrx.g2)-v(xdut.xrx.n3)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xrx.n3)-v(xdut.xrx.n4)))
-  if peak > vds
+  if peak gt vds
     let vds = peak
   end
   let peak = vecmax(abs(v(xdut.xrx.g3)-v(xdut.xrx.n3)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xrx.g3)-v(xdut.xrx.n4)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xsh.n1)-v(xdut.xsh.n2)))
-  if peak > vds
+  if peak gt vds
     let vds = peak
   end
   let peak = vecmax(abs(v(xdut.xsh.g1)-v(xdut.xsh.n1)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xsh.g1)-v(xdut.xsh.n2)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xsh.n2)-v(xdut.xsh.n3)))
-  if peak > vds
+  if peak gt vds
     let vds = peak
   end
   let peak = vecmax(abs(v(xdut.xsh.g2)-v(xdut.xsh.n2)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xsh.g2)-v(xdut.xsh.n3)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xsh.n3)-v(xdut.xsh.n4)))
-  if peak > vds
+  if peak gt vds
     let vds = peak
   end
   let peak = vecmax(abs(v(xdut.xsh.g3)-v(xdut.xsh.n3)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
   let peak = vecmax(abs(v(xdut.xsh.g3)-v(xdut.xsh.n4)))
-  if peak > vgate
+  if peak gt vgate
     let vgate = peak
   end
 
   * JUNCTIONS
   let least = vecmin(v(xdut.xrx.n1)-v(xdut.xrx.b1))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xrx.n2)-v(xdut.xrx.b1))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xrx.n2)-v(xdut.xrx.b2))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xrx.n3)-v(xdut.xrx.b2))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xrx.n3)-v(xdut.xrx.b3))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xrx.n4)-v(xdut.xrx.b3))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b1))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b2))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b3))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xrx.dnw))
-  if least < off_margin
+  if least lt off_margin
     let off_margin = least
   end
   let least = vecmin(v(xdut.xtx.n1)-v(xdut.xtx.b1))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xtx.n2)-v(xdut.xtx.b1))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xtx.n2)-v(xdut.xtx.b2))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xtx.n3)-v(xdut.xtx.b2))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xtx.n3)-v(xdut.xtx.b3))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xtx.n4)-v(xdut.xtx.b3))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b1))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b2))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b3))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xtx.dnw))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.n1)-v(xdut.xsh.b1))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.n2)-v(xdut.xsh.b1))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.n2)-v(xdut.xsh.b2))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.n3)-v(xdut.xsh.b2))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.n3)-v(xdut.xsh.b3))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.n4)-v(xdut.xsh.b3))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b1))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b2))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b3))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   let least = vecmin(v(xdut.xsh.dnw))
-  if -least > on_forward
+  if -least gt on_forward
     let on_forward = -least
   end
   destroy all

@@ -41,125 +41,125 @@ let off_margin = 100
 let on_forward = -100
 * xrx
 let r = vecmin(v(xdut.xrx.n1)-v(xdut.xrx.b1))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 let r = vecmin(v(xdut.xrx.n2)-v(xdut.xrx.b1))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 let r = vecmin(v(xdut.xrx.n2)-v(xdut.xrx.b2))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 let r = vecmin(v(xdut.xrx.n3)-v(xdut.xrx.b2))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 let r = vecmin(v(xdut.xrx.n3)-v(xdut.xrx.b3))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 let r = vecmin(v(xdut.xrx.n4)-v(xdut.xrx.b3))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 let r = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b1))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 let r = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b2))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 let r = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b3))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 let r = vecmin(v(xdut.xrx.dnw))
-if r < off_margin
+if r lt off_margin
   let off_margin = r
 end
 * xtx
 let r = vecmin(v(xdut.xtx.n1)-v(xdut.xtx.b1))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xtx.n2)-v(xdut.xtx.b1))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xtx.n2)-v(xdut.xtx.b2))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xtx.n3)-v(xdut.xtx.b2))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xtx.n3)-v(xdut.xtx.b3))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xtx.n4)-v(xdut.xtx.b3))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b1))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b2))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b3))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xtx.dnw))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 * xsh
 let r = vecmin(v(xdut.xsh.n1)-v(xdut.xsh.b1))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xsh.n2)-v(xdut.xsh.b1))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xsh.n2)-v(xdut.xsh.b2))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xsh.n3)-v(xdut.xsh.b2))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xsh.n3)-v(xdut.xsh.b3))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xsh.n4)-v(xdut.xsh.b3))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b1))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b2))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b3))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 let r = vecmin(v(xdut.xsh.dnw))
-if -r > on_forward
+if -r gt on_forward
   let on_forward = -r
 end
 echo "off_margin_v = $&off_margin"
