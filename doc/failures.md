@@ -1,0 +1,38 @@
+# Design failures
+
+Each failure met while building the switch, with its cause and fix. Figures are
+schematic figures from the runs named.
+
+## RX loss of 9.3 dB in the first rx run
+
+The first `signoff sim signoff/antsw.toml rx --corner tt` gave 9.33 dB. The
+stack devices had been entered with nrd = nrs = 0.058, the squares of one 5 um
+finger's drain, but BSIM4 applies nrd to the whole device, so each device
+gained about 14 Ohm of series diffusion resistance. We now give nrd and nrs as
+0.29 / W, as the kit's symbols do, and the same run gives 1.20 dB.
+
+## On-stack junctions forward by 0.2 V
+
+The first TX transient (tt, 15.4 dBm available, schematic without bootstrap)
+showed the TX bodies tracking the drain swing at 91%, so the body to drain
+junctions went 0.20 V forward against the 0.1 V row. The p-well to deep n-well
+diodes and the 10 kOhm body resistors pull the bodies toward AC ground. Body
+bootstrap capacitors of 2 pF from each body to its drain and source raise the
+tracking to 98%; the tx bench now gives 0.026 V at tt, 0.031 V at slow and
+0.078 V at fast.
+
+## Gate-to-drain stress of 3.0 V in the off RX stack
+
+The first stress run at VSWR 3, phase 0, 1.98 V gave 1.59 V drain-source and
+3.03 V gate-to-drain on the ANT-side RX device at tt, against 1.4 V and
+2.6 V. The resistors to AC ground draw more current than the stack's
+capacitive divider, so the ANT-side device takes most of the swing. Feed-forward
+capacitors (100 fF and 60 fF drain-source on M1 and M2, 160 fF drain-gate on M1)
+bring the stress bench to 1.01 V and 2.51 V at tt, 0.995 V and 2.51 V at slow,
+1.02 V and 2.50 V at fast.
+
+## Forward-bias figure from a redirect in the control language
+
+In ngspice's control language `>` after `let` is an output redirect, so a first
+draft that wrote `let flag = v(b) > 0.5` sent the vector to a file named 0.5 and
+kept the raw voltage. The benches now use `gt`, `lt`, `ge` and `le` throughout.
