@@ -27,3 +27,18 @@ clean:
 	rm -rf build
 
 -include mk/seq.mk
+
+# CHECK
+# Build from source, run the unit tests, then every sign-off configuration.
+# signoff exits non-zero on SIGNOFF FAIL or ERROR; pending rows are printed.
+.PHONY: check signoff
+check: all test signoff
+
+signoff: all
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending || true; \
+	exit $$status

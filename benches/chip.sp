@@ -66,6 +66,24 @@ let c_rx = (((v(xdut.xrx.g1) - (v(xdut.xrx.n1)+v(xdut.xrx.n2)-abs(v(xdut.xrx.n1)
 let c_sh = (((v(xdut.xsh.g1) - (v(xdut.xsh.n1)+v(xdut.xsh.n2)-abs(v(xdut.xsh.n1)-v(xdut.xsh.n2)))/2) gt 0.3) + ((v(xdut.xsh.g2) - (v(xdut.xsh.n2)+v(xdut.xsh.n3)-abs(v(xdut.xsh.n2)-v(xdut.xsh.n3)))/2) gt 0.3) + ((v(xdut.xsh.g3) - (v(xdut.xsh.n3)+v(xdut.xsh.n4)-abs(v(xdut.xsh.n3)-v(xdut.xsh.n4)))/2) gt 0.3)) gt 0
 let awake = time ge 0.5e-6
 
+* MODES REACHED
+* Each segment must end in its mode, or no figure is printed: a missing vvp
+* file leaves every sequencer output at 0 without an error.
+let reached = 1
+compose ends values 7.92e-6 14.92e-6 21.99e-6 28.99e-6 35.99e-6 42.99e-6
+compose want_tx values 1 0 1 0 0 0
+compose want_rx values 0 1 0 0 1 0
+compose want_sh values 1 0 1 1 0 1
+foreach segment 0 1 2 3 4 5
+  let at_time = ends[$segment]
+  meas tran got_tx find c_tx at=$&at_time > /dev/null
+  meas tran got_rx find c_rx at=$&at_time > /dev/null
+  meas tran got_sh find c_sh at=$&at_time > /dev/null
+  if got_tx ne want_tx[$segment] or got_rx ne want_rx[$segment] or got_sh ne want_sh[$segment]
+    let reached = 0
+  end
+end
+
 * DEAD TIME
 * TX to RX at 8 us and RX to TX at 15 us; any overlap at all counts against it
 let win = (time ge 8e-6) * (time lt 15e-6)
@@ -83,7 +101,9 @@ if overlap[length(overlap) - 1] gt 0
   let dead = -overlap[length(overlap) - 1]
 end
 let dead_ns = dead * 1e9
-echo "dead_ns = $&dead_ns"
+if reached gt 0
+  echo "dead_ns = $&dead_ns"
+end
 
 * SHUNT LEAD AND LAG
 * The shunt must conduct before TX starts and until after TX stops
@@ -115,13 +135,14 @@ if unshunted[length(unshunted) - 1] gt 0
   let shunt = -unshunted[length(unshunted) - 1]
 end
 let shunt_ns = shunt * 1e9
-echo "shunt_ns = $&shunt_ns"
+if reached gt 0
+  echo "shunt_ns = $&shunt_ns"
+end
 
 * SETTLING
 * Every gate and drain-source node within 10 mV of its value at the end of the
 * segment, timed from the enable edge. The RF windows are left out.
 compose changes values 1e-6 8e-6 15e-6 22e-6 29e-6 36e-6
-compose ends values 7.92e-6 14.92e-6 21.99e-6 28.99e-6 35.99e-6 42.99e-6
 let settle = 0
 foreach segment 0 1 2 3 4 5
   let change = changes[$segment]
@@ -136,7 +157,11 @@ foreach segment 0 1 2 3 4 5
   end
 end
 let settle_us = settle * 1e6
-echo "settle_us = $&settle_us"
+if reached gt 0
+  echo "settle_us = $&settle_us"
+else
+  echo "chip: the sequencer did not reach every mode, so no figure is printed"
+end
 
 * RECORD FOR THE RF WINDOWS
 set wr_singlescale

@@ -55,7 +55,7 @@ schematic figures until the stacks are drawn.
        tracking error drives them forward at full swing (0.2 V at tt in the
        first cut).
      - risks the junction requirement
-     - Body bootstrap capacitors of 2 pF from each TX body to its drain and
+     - Body bootstrap capacitors of 3 pF from each TX body to its drain and
        source. Off-stack junctions are held reverse-biased, on-stack junctions
        within 0.1 V forward, and the datasheet states that on-stack junctions
        are zero-biased.

@@ -113,24 +113,25 @@ C {lab_pin.sym} 100 290 0 0 {name=l56 sig_type=std_logic lab=dnw}
 C {lab_pin.sym} 100 350 0 0 {name=l57 sig_type=std_logic lab=vss}
 
 T {BODY BOOTSTRAP} 300 140 0 0 0.3 0.3 {}
-T {2 pF from each body to its drain and source, so the body of the on stack
-tracks the 1.8 V peak swing within 2% and no junction goes forward by 0.1 V} 300 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=C3 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+T {3 pF from each body to its drain and source, so the body of the on stack
+tracks the 1.8 V peak swing within 2% and no junction goes forward by 0.1 V.
+At 2 pF the fast corner came to 0.078 V forward, too close to the row} 300 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=C3 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 290 0 0 {name=l58 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 400 350 0 0 {name=l59 sig_type=std_logic lab=n1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 320 0 0 {name=C4 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 320 0 0 {name=C4 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 290 0 0 {name=l60 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 500 350 0 0 {name=l61 sig_type=std_logic lab=n2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 320 0 0 {name=C5 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 320 0 0 {name=C5 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 290 0 0 {name=l62 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 600 350 0 0 {name=l63 sig_type=std_logic lab=n2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 320 0 0 {name=C6 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 320 0 0 {name=C6 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 290 0 0 {name=l64 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 700 350 0 0 {name=l65 sig_type=std_logic lab=n3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 320 0 0 {name=C7 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 320 0 0 {name=C7 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 290 0 0 {name=l66 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 800 350 0 0 {name=l67 sig_type=std_logic lab=n3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 320 0 0 {name=C8 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 320 0 0 {name=C8 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 290 0 0 {name=l68 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 900 350 0 0 {name=l69 sig_type=std_logic lab=n4}
 

@@ -1,0 +1,106 @@
+// Break-before-make sequencer for the gate and bias lines of the three switch stacks.
+`timescale 1ns / 1ps
+
+module antsw_seq (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic tx_en, rx_en, sleep,
+  output logic tx_gate, tx_bias, rx_gate, rx_bias, sh_gate, sh_bias
+);
+
+  localparam logic [3:0] DeadCycles = 4'd8;
+
+  // RESET AND SLEEP
+  logic       isolate_n;  // low while rst_n or sleep forces isolate
+  logic [1:0] run_sync;
+  logic       run;
+
+  assign isolate_n = rst_n & ~sleep;
+
+  always_ff @(posedge clk or negedge isolate_n)
+    if (!isolate_n) run_sync <= 2'b00;
+    else            run_sync <= {run_sync[0], 1'b1};
+
+  assign run = run_sync[1];
+
+  // INPUT SYNCHRONISERS
+  logic [1:0] tx_sync, rx_sync;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      tx_sync <= 2'b00;
+      rx_sync <= 2'b00;
+    end else begin
+      tx_sync <= {tx_sync[0], tx_en};
+      rx_sync <= {rx_sync[0], rx_en};
+    end
+
+  // TWO-SAMPLE FILTER AND MODE DECODE
+  logic       tx_seen, rx_seen;  // sample of the previous cycle
+  logic       tx_held, rx_held;  // inputs as counted
+  logic       tx_next, rx_next;
+  logic       want_tx, want_rx, want_sh;
+  logic       mode_change;
+  logic [3:0] dead_count;
+
+  assign tx_next = (tx_sync[1] == tx_seen) ? tx_sync[1] : tx_held;
+  assign rx_next = (rx_sync[1] == rx_seen) ? rx_sync[1] : rx_held;
+
+  assign want_tx = tx_next;
+  assign want_rx = ~tx_next & rx_next;
+  assign want_sh = ~want_rx;
+
+  assign mode_change = (want_tx != tx_held) || (want_rx != (~tx_held & rx_held));
+
+  // CLOCK GATE
+  // While the gate is shut the seen and held flops equal the synchronised
+  // inputs, so the filter loses no sample when it skips a cycle.
+  logic enable, gated_clk;
+
+  assign enable = run & ((tx_sync[1] != tx_held) | (rx_sync[1] != rx_held) |
+                         (tx_seen != tx_held) | (rx_seen != rx_held) |
+                         (dead_count != 4'd0));
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+
+  // SEQUENCE
+  always_ff @(posedge gated_clk or negedge run)
+    if (!run) begin
+      tx_seen    <= 1'b0;
+      rx_seen    <= 1'b0;
+      tx_held    <= 1'b0;
+      rx_held    <= 1'b0;
+      dead_count <= 4'd0;
+      tx_gate    <= 1'b0;
+      tx_bias    <= 1'b1;
+      rx_gate    <= 1'b0;
+      rx_bias    <= 1'b1;
+      sh_gate    <= 1'b1;
+      sh_bias    <= 1'b0;
+    end else begin
+      tx_seen <= tx_sync[1];
+      rx_seen <= rx_sync[1];
+      tx_held <= tx_next;
+      rx_held <= rx_next;
+
+      if (mode_change) begin
+        // Bias lines and falling series gates move now, a rising series
+        // gate waits for the dead time, and the shunt only turns on here.
+        tx_bias    <= ~want_tx;
+        rx_bias    <= ~want_rx;
+        sh_bias    <= ~want_sh;
+        tx_gate    <= tx_gate & want_tx;
+        rx_gate    <= rx_gate & want_rx;
+        sh_gate    <= sh_gate | want_sh;
+        dead_count <= 4'd1;
+      end else if (dead_count == DeadCycles) begin
+        tx_gate    <= want_tx;
+        rx_gate    <= want_rx;
+        sh_gate    <= want_sh;
+        dead_count <= 4'd0;
+      end else if (dead_count != 4'd0) begin
+        dead_count <= dead_count + 4'd1;
+      end
+    end
+
+endmodule

@@ -17,9 +17,11 @@ The first TX transient (tt, 15.4 dBm available, schematic without bootstrap)
 showed the TX bodies tracking the drain swing at 91%, so the body to drain
 junctions went 0.20 V forward against the 0.1 V row. The p-well to deep n-well
 diodes and the 10 kOhm body resistors pull the bodies toward AC ground. Body
-bootstrap capacitors of 2 pF from each body to its drain and source raise the
-tracking to 98%; the tx bench now gives 0.026 V at tt, 0.031 V at slow and
-0.078 V at fast.
+bootstrap capacitors of 2 pF from each body to its drain and source raised the
+tracking to 98%, and the tx bench gave 0.026 V at tt, 0.031 V at slow and
+0.078 V at fast. The fast figure was too close to the row for mismatch and
+extraction, so the capacitors are now 3 pF: 0.022 V at tt, 0.031 V at slow and
+0.042 V at fast, for 0.03 dB more TX loss at tt and slow.
 
 ## Gate-to-drain stress of 3.0 V in the off RX stack
 
