@@ -42,3 +42,10 @@ signoff: all
 	done; \
 	echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending || true; \
 	exit $$status
+
+# MAIN BENCH
+# TX mode at 14 dBm at every corner, then the table that signoff leaves.
+.PHONY: table
+table: netlists
+	signoff sim signoff/antsw.toml tx
+	cat build/signoff/antsw.sim.tx/spec/table.md

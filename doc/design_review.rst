@@ -110,4 +110,6 @@ schematic figures until the stacks are drawn.
        plate and the finger straps. The loss budget has a line for it. Once
        the stacks are drawn the value is recalculated from the drawn strap
        geometry, because extraction is capacitance only.
-     - tx, rx and chip benches, which all use the top assembly.
+     - tx, rx and chip benches, which all use the top assembly. The rx bench
+       gave 1.289 dB at tt and 1.460 dB at slow with the wiring, and 1.193 dB
+       and 1.364 dB in a copy with the wiring set to 1 mOhm.

@@ -17,7 +17,11 @@ module antsw_seq (
 
   assign isolate_n = rst_n & ~sleep;
 
-  always_ff @(posedge clk or negedge isolate_n)
+  // The free-running flops take the falling edge, so their outputs change half
+  // a cycle away from the gated clock. On the rising edge they race the clock
+  // gate's insertion delay, and without a clock tree the gated flops then see
+  // the new sample one cycle early.
+  always_ff @(negedge clk or negedge isolate_n)
     if (!isolate_n) run_sync <= 2'b00;
     else            run_sync <= {run_sync[0], 1'b1};
 
@@ -26,7 +30,7 @@ module antsw_seq (
   // INPUT SYNCHRONISERS
   logic [1:0] tx_sync, rx_sync;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       tx_sync <= 2'b00;
       rx_sync <= 2'b00;

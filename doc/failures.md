@@ -38,3 +38,16 @@ bring the stress bench to 1.01 V and 2.51 V at tt, 0.995 V and 2.51 V at slow,
 In ngspice's control language `>` after `let` is an output redirect, so a first
 draft that wrote `let flag = v(b) > 0.5` sent the vector to a file named 0.5 and
 kept the raw voltage. The benches now use `gt`, `lt`, `ge` and `le` throughout.
+
+## Sequencer missed RX in the idle bench at tt
+
+With a kit clock buffer added in front of the synthesised sequencer (the
+netlist has no clock tree, and the buffer's current belongs in idd), the idle
+bench at tt never reached RX: rx_gate stayed at 0 V after the change at 12 us,
+while the same bench passed at slow and a run of the sequencer alone passed at
+tt. The synchronisers ran on the free clock's rising edge and fed flops behind
+the clock gate, whose clock arrives one gate delay later. That is a hold race of
+a few hundred picoseconds, so the outcome depended on the corner and on the
+simulator's steps. The synchronisers and the reset synchroniser now take the
+falling edge, so their outputs change half a cycle away from the gated clock,
+and the input-to-bias latency grows by half a cycle, still inside 5 cycles.

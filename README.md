@@ -1,0 +1,130 @@
+# fujord-antsw
+
+fujord-antsw is an SPDT transmit/receive antenna switch, hard IP in SKY130 bulk
+CMOS, for the 14 dBm NB-IoT radio of a wearable patient monitor at 900 MHz. Three
+stacks of three nfet_01v8 in deep n-well switch the antenna between the PA and
+the LNA, with a shunt stack that grounds the LNA input whenever TX is on. Every
+stack sits between its own two 30 pF MIM blocking capacitors, so its drains and
+sources carry a DC level of their own (DC-block biasing): an off stack has its
+drains and sources at VDD and its gate at ground, which holds V_GS at -VDD
+without a negative rail. Inverter-chain drivers set the gate and bias lines,
+and a break-before-make sequencer in SystemVerilog orders their edges.
+
+```
+   TX --|30p|-- TX series (3 nfet) --|30p|--+-- ANT --- L (Q 30, off-core) to ground
+                                            |
+   RX --+--|30p|-- RX series (3 nfet) --|30p|--+
+        |
+        +--|30p|-- RX shunt (3 nfet) --|30p|-- ground
+
+   tx_en rx_en sleep --> synchroniser --> sequencer (clk, rst_n) --> 6 drivers
+   drivers --> gate lines (10 kOhm to each gate), bias lines (20 kOhm to each drain and source)
+```
+
+## Results
+
+Figures from `signoff run signoff/antsw.toml` on this commit, schematic
+netlists of the stacks and drivers with estimated wire loads (no stack is drawn
+yet), worst over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, res and
+cap high) and fast (ff, 1.98 V, -20 C, res and cap low). The stress rows run at
+1.98 V at each corner.
+
+RESULTS_TABLE
+
+The idle bench runs at tt in sign-off, because the specification holds static
+current at the typical corner only. Run once outside CI with
+`signoff sim signoff/antsw.toml idle --corner slow` and `--corner fast`, it gave
+IDLE_OTHER.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ANT | inout | antenna, 50 Ohm, DC-free (the off-core inductor grounds it) |
+| TX | input | from the PA, 50 Ohm, DC-free |
+| RX | output | to the LNA, 50 Ohm, DC-free |
+| VDD, VSS | supply | 1.62 to 1.98 V and ground |
+| tx_en, rx_en, sleep | input | 1.8 V logic, asynchronous to clk |
+| clk | input | 26 MHz radio reference, which times the dead time |
+| rst_n | input | asynchronous active-low reset, synchronous release |
+
+## Modes
+
+| Mode | Inputs | TX series | RX series | RX shunt |
+|---|---|---|---|---|
+| TX | tx_en=1, sleep=0 (rx_en ignored) | on | off | on |
+| RX | tx_en=0, rx_en=1, sleep=0 | off | on | off |
+| Isolate | both enables 0, or sleep=1, or reset | off | off | on |
+
+On a mode change every bias line moves at once and the series gate that turns
+off falls at once. The series gate that turns on rises 8 clock cycles (308 ns)
+later. The shunt turns on with the change into TX and turns off 8 cycles after
+leaving TX, so it conducts before and after TX. Turning TX off while the PA
+still drives is outside the operating conditions.
+
+The junctions of an on stack sit at zero DC bias, because its drains, sources
+and body are all at ground. Body bootstrap capacitors keep them within 0.1 V of
+forward bias at full swing (row on_forward); the junctions of an off stack stay
+reverse-biased (row off_margin).
+
+## Loss budget
+
+Planned TX loss at 900 MHz, by element. The last line was added after the
+second review of the plan, because neither the netlists nor the budget held the
+metal and via resistance of the RF path.
+
+| Element | tt (dB) | slow (dB) |
+|---|---|---|
+| TX stack R_on, 2.5 Ohm at tt, 4.0 Ohm at slow | 0.21 | 0.34 |
+| off RX stack and shunt path seen at ANT | 0.10 | 0.10 |
+| TX stack junction and well capacitance | 0.15 | 0.15 |
+| blocking capacitors, series reactance and bottom plates | 0.15 | 0.15 |
+| matching inductor, Q 30 | 0.10 | 0.10 |
+| gate, body, bias and well resistors at full swing | 0.23 | 0.20 |
+| RF wiring, estimated 1.1 Ohm a path | 0.10 | 0.10 |
+| total | 1.04 | 1.14 |
+
+The tx bench measures less than this sum (see Results), because the plan's
+lines were bounds taken one at a time. The wiring line is an estimate
+(0.55 Ohm at each stack end in spice/antsw.spice) until it is recalculated
+from the drawn straps.
+
+## Set-up and use
+
+Required tools: ngspice 45 with d_cosim and ivlng, xschem, Icarus Verilog,
+Yosys with read_slang, Python 3 with numpy and pytest, and `signoff`, the
+project's sign-off command, with the SKY130 PDK under PDK_ROOT. Only a run
+whose last line is SIGNOFF PASS is signed off. Open items stand in
+signoff/pending and are printed by every check, so a run with open items ends
+in SIGNOFF OPEN.
+
+Run the main bench (TX at 14 dBm, every corner) and print its table:
+
+    make table
+
+Build everything from source, run the unit tests and every sign-off
+configuration (the command CI runs):
+
+    make check
+
+CI (.ci/run) took CI_TIME on 8 cores.
+
+## Sources
+
+| Path | Content |
+|---|---|
+| xschem/ | leaf schematics: tx_stack, rx_stack, shunt_stack, driver |
+| spice/antsw.spice | top assembly of stacks, drivers and estimated RF wiring |
+| rtl/antsw_seq.sv | sequencer |
+| tb/ | sequencer testbench and its run script |
+| synth/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, and its SPICE writer |
+| benches/ | ngspice benches tx, rx, stress, chip, idle, the d_cosim view of the sequencer, and the RF measurement |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | unit tests of the RF measurement, planted faults |
+| doc/ | design review table and failure notes |
+
+## Open items
+
+The model, the OpenROAD flow of the sequencer, the drawn stacks and their
+extracted netlists, the datasheet and the crossing runs are not built yet.
+Every one is a row of signoff/pending with its reason.
