@@ -48,6 +48,14 @@ while the same bench passed at slow and a run of the sequencer alone passed at
 tt. The synchronisers ran on the free clock's rising edge and fed flops behind
 the clock gate, whose clock arrives one gate delay later. That is a hold race of
 a few hundred picoseconds, so the outcome depended on the corner and on the
-simulator's steps. The synchronisers and the reset synchroniser now take the
-falling edge, so their outputs change half a cycle away from the gated clock,
-and the input-to-bias latency grows by half a cycle, still inside 5 cycles.
+simulator's steps. We moved the synchronisers and the reset synchroniser to the falling edge, so
+their outputs change half a cycle away from the gated clock (the input-to-bias
+latency grows by half a cycle, still inside 5 cycles). The bench still failed
+at tt. Saving the flops' outputs showed gated flops flipping at a rising clock
+edge while the clock gate was shut, in a run of the sequencer alone with gear
+integration too. The kit's cell netlists give no junction areas, so the latch
+nodes hold almost no charge and a clock edge coupled into them flips them. The
+configuration now simulates the sequencer's kit cells from their extracted
+layouts (parasitics "c"), which carry junction areas and wiring capacitance.
+The idle bench then reaches every mode and gives 6.21 uA at tt, against
+1.85 uA from the bare cell netlists and no clock buffer.
