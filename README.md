@@ -23,18 +23,47 @@ and a break-before-make sequencer in SystemVerilog orders their edges.
 
 ## Results
 
-Figures from `signoff run signoff/antsw.toml` on this commit, schematic
-netlists of the stacks and drivers with estimated wire loads (no stack is drawn
-yet), worst over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, res and
-cap high) and fast (ff, 1.98 V, -20 C, res and cap low). The stress rows run at
-1.98 V at each corner.
+Figures from one `signoff run signoff/antsw.toml` (its spec/values.csv), on
+schematic netlists of the stacks and drivers with estimated wire loads, because
+no stack is drawn yet. The sequencer runs as RTL through d_cosim in the chip
+bench and as the kit's extracted cells in the idle bench. Corners are tt
+(1.8 V, 27 C), slow (ss, 1.62 V, 85 C, res and cap high) and fast (ff, 1.98 V,
+-20 C, res and cap low); the stress rows run at 1.98 V at each corner, and
+stress_vds_mismatch is the worst of five fixed-seed mismatch samples at tt.
+Each cell is the worst figure of its corner. The specification holds the loss,
+isolation and harmonic rows on extracted stacks, so those rows stay open until
+the stacks are drawn.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| tx_il | tx.il_db | at most 1.4 dB | 0.728 | 0.811 | 0.676 |
+| rx_il | rx.il_db | at most 1.8 dB | 1.29 | 1.46 | 1.15 |
+| isolation | tx.iso_db | at least 25 dB | 51.4 | 50.3 | 52.2 |
+| hd3 | tx.hd3_dbc | at most -40 dBc | -68.5 | -64.7 | -73.7 |
+| stress_vds | stress.vds_v | at most 1.4 V | 1.01 | 0.991 | 1.03 |
+| stress_gate | stress.vgate_v | at most 2.6 V | 2.5 | 2.51 | 2.5 |
+| stress_vds_mismatch | stress.vds_v | at most 1.4 V | 1.02 |  |  |
+| settle | chip.settle_us | at most 5 us | 3.81 | 4.67 | 3.02 |
+| no_overlap | chip.dead_ns | at least 0 ns | 285.7 | 284.6 | 287.1 |
+| idd | idle.idd_ua | at most 10 uA | 6.21 |  |  |
+| function_tt | chip.tx_il_db | at most 1.4 dB | 0.736 |  |  |
+| function | chip.tx_il_db | at most 1.4 dB | 0.736 | 0.801 | 0.687 |
+| model_agreement | model.il_error_db | at most 0.2 dB | not built |  |  |
+| sequencer_bench | seq.failures | at most 0 | 0 |  |  |
+| sequencer_reset | seq.unknowns | at most 0 | 0 |  |  |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | not built |  |  |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | not built |  |  |
+| flow_routed | flow.violations | at most 0 | not built |  |  |
+| tx_il_stretch | tx.il_db | at most 1 (stretch) dB | 0.728 | 0.811 | 0.676 |
+| p01db_stretch | comp.p01db_dbm | at least 20 (stretch) dBm | not built |  |  |
+| shunt_lead | chip.shunt_ns | at least 0 ns | 286.1 | 285.2 | 286.7 |
+| off_margin | tx.off_margin_v | at least 0 V | 1.12 | 1.01 | 1.33 |
+| on_forward | tx.on_forward_v | at most 0.1 V | 0.0221 | 0.0306 | 0.0421 |
 
 The idle bench runs at tt in sign-off, because the specification holds static
 current at the typical corner only. Run once outside CI with
 `signoff sim signoff/antsw.toml idle --corner slow` and `--corner fast`, it gave
-IDLE_OTHER.
+5.02 uA at slow and 7.55 uA at fast.
 
 ## Ports
 
