@@ -65,6 +65,27 @@ current at the typical corner only. Run once outside CI with
 `signoff sim signoff/antsw.toml idle --corner slow` and `--corner fast`, it gave
 5.02 uA at slow and 7.55 uA at fast.
 
+## Crossing runs
+
+The shortest benches were run once outside CI at crossings of the
+specification's ranges, on the same schematic netlists: slow devices cold
+(`--corner slow --at temp=-20`), fast devices hot at low supply
+(`--corner fast --at temp=85 --at vdd=1.62`), and passives against transistors
+(ss devices at 1.62 V and 85 C with res and cap low, ff devices at 1.98 V and
+-20 C with res and cap high, from a configuration with these two corners that
+is not committed). Every row held.
+
+| Crossing | tx il_db | rx il_db | stress vds_v | stress vgate_v | chip settle_us | chip tx_il_db |
+|---|---|---|---|---|---|---|
+| slow, -20 C | 0.735 | 1.33 | 1.00 | 2.50 | 4.47 | 0.734 |
+| fast, 85 C, 1.62 V | 0.825 | 1.44 | 1.01 | 2.50 | 3.08 | 0.839 |
+| ss, res and cap low | 0.856 | 1.48 | 1.09 | 2.53 | 2.94 | 0.872 |
+| ff, res and cap high | 0.620 | 1.12 | 0.994 | 2.50 | 4.81 | 0.618 |
+
+The stress runs are at 1.98 V. Settling has its least margin with ff devices
+and high passives at -20 C (4.81 us against 5 us), because the end nodes'
+capacitance and the bias resistors are both at their high ends there.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -136,7 +157,7 @@ configuration (the command CI runs):
 
     make check
 
-CI (.ci/run) took CI_TIME on 8 cores.
+CI (.ci/run) took 348 s on 8 cores from a clean clone, most of it the idle bench (about 5 minutes of transistor-level sequencer at 26 MHz).
 
 ## Sources
 
@@ -155,5 +176,5 @@ CI (.ci/run) took CI_TIME on 8 cores.
 ## Open items
 
 The model, the OpenROAD flow of the sequencer, the drawn stacks and their
-extracted netlists, the datasheet and the crossing runs are not built yet.
+extracted netlists and the datasheet are not built yet.
 Every one is a row of signoff/pending with its reason.
