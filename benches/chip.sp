@@ -6,10 +6,12 @@
 .param vpeak={sqrt(8*50*1e-3*pow(10, pavail/10))}
 .param vrx={sqrt(8*50*1e-3*pow(10, prx/10))}
 
-* RF windows are 12 periods ending 50 ns before the next mode change
+* RF windows are 12 periods ending 50 ns before the next mode change: TX at
+* the end of the first TX segment, ANT to RX in RX and in isolate
 .param period={1/900meg}
 .param txwin={8u - 50n - 12*period}
 .param rxwin={15u - 50n - 12*period}
+.param isowin={29u - 50n - 12*period}
 
 vdd vdd 0 {vdd}
 
@@ -36,7 +38,9 @@ vtx1 tx_s1 0 sin(0 {vpeak} 900meg {txwin})
 vtx2 tx_s tx_s1 sin(0 {-vpeak} 900meg {txwin + 12*period})
 rtx tx_s tx 50
 vant1 ant_s1 0 sin(0 {vrx} 900meg {rxwin})
-vant2 ant_s ant_s1 sin(0 {-vrx} 900meg {rxwin + 12*period})
+vant2 ant_s2 ant_s1 sin(0 {-vrx} 900meg {rxwin + 12*period})
+vant3 ant_s3 ant_s2 sin(0 {vrx} 900meg {isowin})
+vant4 ant_s ant_s3 sin(0 {-vrx} 900meg {isowin + 12*period})
 rant ant_s ant 50
 lant ant lant_r {lant}
 rlant lant_r 0 {2*3.14159265*0.9e9*lant/30}
@@ -49,6 +53,8 @@ vpace_tx pace_tx 0 pulse(0 1 {txwin - 0.1n} 10p 10p 10p 40p 340)
 rpace_tx pace_tx 0 1k
 vpace_rx pace_rx 0 pulse(0 1 {rxwin - 0.1n} 10p 10p 10p 40p 340)
 rpace_rx pace_rx 0 1k
+vpace_iso pace_iso 0 pulse(0 1 {isowin - 0.1n} 10p 10p 10p 40p 340)
+rpace_iso pace_iso 0 1k
 
 .save v(ant) v(rx) v(tx_gate) v(rx_gate) v(sh_gate)
 + v(xdut.xtx.g1) v(xdut.xtx.g2) v(xdut.xtx.g3) v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4)
@@ -70,7 +76,7 @@ let awake = time ge 0.5e-6
 * Each segment must end in its mode, or no figure is printed: a missing vvp
 * file leaves every sequencer output at 0 without an error.
 let reached = 1
-compose ends values 7.92e-6 14.92e-6 21.99e-6 28.99e-6 35.99e-6 42.99e-6
+compose ends values 7.92e-6 14.92e-6 21.99e-6 28.92e-6 35.99e-6 42.99e-6
 compose want_tx values 1 0 1 0 0 0
 compose want_rx values 0 1 0 0 1 0
 compose want_sh values 1 0 1 1 0 1
@@ -82,6 +88,16 @@ foreach segment 0 1 2 3 4 5
   if got_tx ne want_tx[$segment] or got_rx ne want_rx[$segment] or got_sh ne want_sh[$segment]
     let reached = 0
   end
+end
+
+* In isolate the RX port must stay at least 25 dB below its level in RX mode
+let rx_window = (time ge 14.9e-6) * (time le 14.95e-6)
+let iso_window = (time ge 28.9e-6) * (time le 28.95e-6)
+let rx_peak = vecmax(abs(v(rx)) * rx_window)
+let iso_peak = vecmax(abs(v(rx)) * iso_window)
+if iso_peak gt rx_peak / 17.8
+  echo "chip: RX is not isolated in isolate mode"
+  let reached = 0
 end
 
 * DEAD TIME

@@ -76,7 +76,7 @@ schematic figures until the stacks are drawn.
        in CI.
      - blocks CI on 2 cores
      - Transients start from the operating point and run 12 periods; the
-       chip bench paces 4 ps steps only inside its RF windows; P0.1dB will
+       chip bench sets 10 ps breakpoints only inside its RF windows; P0.1dB will
        come from the model; faults aim at short benches.
      - CI wall time, recorded in the README.
    * - 8
