@@ -43,20 +43,20 @@ the stacks are drawn.
 | stress_vds | stress.vds_v | at most 1.4 V | 1.01 | 0.991 | 1.03 |
 | stress_gate | stress.vgate_v | at most 2.6 V | 2.5 | 2.51 | 2.5 |
 | stress_vds_mismatch | stress.vds_v | at most 1.4 V | 1.02 |  |  |
-| settle | chip.settle_us | at most 5 us | 3.81 | 4.67 | 3.02 |
-| no_overlap | chip.dead_ns | at least 0 ns | 285.7 | 284.6 | 287.1 |
+| settle | chip.settle_us | at most 5 us | 3.81 | 4.66 | 3.02 |
+| no_overlap | chip.dead_ns | at least 0 ns | 285.7 | 284.7 | 287.1 |
 | idd | idle.idd_ua | at most 10 uA | 6.21 |  |  |
-| function_tt | chip.tx_il_db | at most 1.4 dB | 0.736 |  |  |
-| function | chip.tx_il_db | at most 1.4 dB | 0.736 | 0.801 | 0.687 |
+| function_tt | chip.tx_il_db | at most 1.4 dB | 0.733 |  |  |
+| function | chip.tx_il_db | at most 1.4 dB | 0.733 | 0.801 | 0.688 |
 | model_agreement | model.il_error_db | at most 0.2 dB | not built |  |  |
 | sequencer_bench | seq.failures | at most 0 | 0 |  |  |
 | sequencer_reset | seq.unknowns | at most 0 | 0 |  |  |
 | flow_setup | flow.setup_slack_ns | at least 0 ns | not built |  |  |
 | flow_hold | flow.hold_slack_ns | at least 0 ns | not built |  |  |
 | flow_routed | flow.violations | at most 0 | not built |  |  |
-| tx_il_stretch | tx.il_db | at most 1 (stretch) dB | 0.728 | 0.811 | 0.676 |
-| p01db_stretch | comp.p01db_dbm | at least 20 (stretch) dBm | not built |  |  |
-| shunt_lead | chip.shunt_ns | at least 0 ns | 286.1 | 285.2 | 286.7 |
+| tx_il_stretch | tx.il_db | at most 1 dB (stretch) | 0.728 | 0.811 | 0.676 |
+| p01db_stretch | comp.p01db_dbm | at least 20 dBm (stretch) | not built |  |  |
+| shunt_lead | chip.shunt_ns | at least 0 ns | 286.1 | 285.1 | 286.8 |
 | off_margin | tx.off_margin_v | at least 0 V | 1.12 | 1.01 | 1.33 |
 | on_forward | tx.on_forward_v | at most 0.1 V | 0.0221 | 0.0306 | 0.0421 |
 
@@ -73,7 +73,8 @@ specification's ranges, on the same schematic netlists: slow devices cold
 (`--corner fast --at temp=85 --at vdd=1.62`), and passives against transistors
 (ss devices at 1.62 V and 85 C with res and cap low, ff devices at 1.98 V and
 -20 C with res and cap high, from a configuration with these two corners that
-is not committed). Every row held.
+is not committed). Every row held. The chip runs here predate the RF window in
+isolate, which moved the chip figures by under 0.01 dB and 1 ns at tt.
 
 | Crossing | tx il_db | rx il_db | stress vds_v | stress vgate_v | chip settle_us | chip tx_il_db |
 |---|---|---|---|---|---|---|
@@ -157,7 +158,7 @@ configuration (the command CI runs):
 
     make check
 
-CI (.ci/run) took 348 s on 8 cores from a clean clone, most of it the idle bench (about 5 minutes of transistor-level sequencer at 26 MHz).
+CI (.ci/run) took 348 s and 685 s in two runs on 8 cores from a clean clone. Most of it is the idle bench, which simulates the sequencer's cells as transistors at 26 MHz for 18 us.
 
 ## Sources
 
