@@ -176,7 +176,7 @@ let settle_us = settle * 1e6
 if reached gt 0
   echo "settle_us = $&settle_us"
 else
-  echo "chip: the sequencer did not reach every mode, so no figure is printed"
+  echo "chip: a mode or isolation check failed, so no figure is printed"
 end
 
 * RECORD FOR THE RF WINDOWS

@@ -47,13 +47,13 @@ schematic figures until the stacks are drawn.
      - blocks stress_gate
      - Feed-forward capacitors in the RX stack, sized in the stress bench:
        100 fF across M1, 60 fF across M2, 160 fF drain-gate on M1. Without
-       them the tt stress run gave 1.59 V and 3.03 V; with them about 1.0 V
-       and 2.5 V.
+       them an exploration deck (ideal bias sources, phase 0, tt) gave 1.59 V
+       and 3.03 V; with them the stress bench gives about 1.0 V and 2.5 V.
      - stress_vds, stress_gate and stress_vds_mismatch.
    * - 5
      - The junctions of an on stack sit at zero DC bias, and the body's
-       tracking error drives them forward at full swing (0.2 V at tt in the
-       first cut).
+       tracking error drives them forward at full swing (0.2 V at tt in an
+       exploration deck with ideal bias sources and no bootstrap).
      - risks the junction requirement
      - Body bootstrap capacitors of 3 pF from each TX body to its drain and
        source. Off-stack junctions are held reverse-biased, on-stack junctions

@@ -13,8 +13,9 @@ gained about 14 Ohm of series diffusion resistance. We now give nrd and nrs as
 
 ## On-stack junctions forward by 0.2 V
 
-The first TX transient (tt, 15.4 dBm available, schematic without bootstrap)
-showed the TX bodies tracking the drain swing at 91%, so the body to drain
+The first TX transient was an exploration deck, not the tx bench: the three
+stacks with ideal gate and bias sources, no drivers, no wiring estimates and no
+bootstrap, at tt with 15.4 dBm available. It showed the TX bodies tracking the drain swing at 91%, so the body to drain
 junctions went 0.20 V forward against the 0.1 V row. The p-well to deep n-well
 diodes and the 10 kOhm body resistors pull the bodies toward AC ground. Body
 bootstrap capacitors of 2 pF from each body to its drain and source raised the
@@ -25,13 +26,14 @@ extraction, so the capacitors are now 3 pF: 0.022 V at tt, 0.031 V at slow and
 
 ## Gate-to-drain stress of 3.0 V in the off RX stack
 
-The first stress run at VSWR 3, phase 0, 1.98 V gave 1.59 V drain-source and
-3.03 V gate-to-drain on the ANT-side RX device at tt, against 1.4 V and
-2.6 V. The resistors to AC ground draw more current than the stack's
+An exploration deck like the one above, at VSWR 3, phase 0 and 1.98 V, gave
+1.59 V drain-source and 3.03 V gate-to-drain on the ANT-side RX device at tt,
+against 1.4 V and 2.6 V. It ran phase 0 only. The resistors to AC ground draw more current than the stack's
 capacitive divider, so the ANT-side device takes most of the swing. Feed-forward
 capacitors (100 fF and 60 fF drain-source on M1 and M2, 160 fF drain-gate on M1)
-bring the stress bench to 1.01 V and 2.51 V at tt, 0.995 V and 2.51 V at slow,
-1.02 V and 2.50 V at fast.
+brought the stress bench, over all four phases and with the 2 pF bootstrap of
+that time, to 1.01 V and 2.51 V at tt, 0.995 V and 2.51 V at slow, and 1.02 V
+and 2.50 V at fast.
 
 ## Forward-bias figure from a redirect in the control language
 
