@@ -30,9 +30,9 @@ rrx rx 0 50
 
 xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
 
-.save v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.xtx.g1) v(xdut.xtx.g2) v(xdut.xtx.g3) v(xdut.xtx.b1) v(xdut.xtx.b2) v(xdut.xtx.b3) v(xdut.xtx.dnw)
-+ v(xdut.xrx.n1) v(xdut.xrx.n2) v(xdut.xrx.n3) v(xdut.xrx.n4) v(xdut.xrx.g1) v(xdut.xrx.g2) v(xdut.xrx.g3) v(xdut.xrx.b1) v(xdut.xrx.b2) v(xdut.xrx.b3) v(xdut.xrx.dnw)
-+ v(xdut.xsh.n1) v(xdut.xsh.n2) v(xdut.xsh.n3) v(xdut.xsh.n4) v(xdut.xsh.g1) v(xdut.xsh.g2) v(xdut.xsh.g3) v(xdut.xsh.b1) v(xdut.xsh.b2) v(xdut.xsh.b3) v(xdut.xsh.dnw)
+.save v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.xtx.g1) v(xdut.xtx.g2) v(xdut.xtx.g3) v(xdut.tx_b1) v(xdut.tx_b2) v(xdut.tx_b3) v(xdut.tx_dnw)
++ v(xdut.xrx.n1) v(xdut.xrx.n2) v(xdut.xrx.n3) v(xdut.xrx.n4) v(xdut.xrx.g1) v(xdut.xrx.g2) v(xdut.xrx.g3) v(xdut.rx_b1) v(xdut.rx_b2) v(xdut.rx_b3) v(xdut.rx_dnw)
++ v(xdut.xsh.n1) v(xdut.xsh.n2) v(xdut.xsh.n3) v(xdut.xsh.n4) v(xdut.xsh.g1) v(xdut.xsh.g2) v(xdut.xsh.g3) v(xdut.sh_b1) v(xdut.sh_b2) v(xdut.sh_b3) v(xdut.sh_dnw)
 
 .control
 let vds = 0
@@ -174,123 +174,123 @@ foreach phase 0 90 180 270
   end
 
   * JUNCTIONS
-  let least = vecmin(v(xdut.xrx.n1)-v(xdut.xrx.b1))
+  let least = vecmin(v(xdut.xrx.n1)-v(xdut.rx_b1))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xrx.n2)-v(xdut.xrx.b1))
+  let least = vecmin(v(xdut.xrx.n2)-v(xdut.rx_b1))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xrx.n2)-v(xdut.xrx.b2))
+  let least = vecmin(v(xdut.xrx.n2)-v(xdut.rx_b2))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xrx.n3)-v(xdut.xrx.b2))
+  let least = vecmin(v(xdut.xrx.n3)-v(xdut.rx_b2))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xrx.n3)-v(xdut.xrx.b3))
+  let least = vecmin(v(xdut.xrx.n3)-v(xdut.rx_b3))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xrx.n4)-v(xdut.xrx.b3))
+  let least = vecmin(v(xdut.xrx.n4)-v(xdut.rx_b3))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b1))
+  let least = vecmin(v(xdut.rx_dnw)-v(xdut.rx_b1))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b2))
+  let least = vecmin(v(xdut.rx_dnw)-v(xdut.rx_b2))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b3))
+  let least = vecmin(v(xdut.rx_dnw)-v(xdut.rx_b3))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xrx.dnw))
+  let least = vecmin(v(xdut.rx_dnw))
   if least lt off_margin
     let off_margin = least
   end
-  let least = vecmin(v(xdut.xtx.n1)-v(xdut.xtx.b1))
+  let least = vecmin(v(xdut.xtx.n1)-v(xdut.tx_b1))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xtx.n2)-v(xdut.xtx.b1))
+  let least = vecmin(v(xdut.xtx.n2)-v(xdut.tx_b1))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xtx.n2)-v(xdut.xtx.b2))
+  let least = vecmin(v(xdut.xtx.n2)-v(xdut.tx_b2))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xtx.n3)-v(xdut.xtx.b2))
+  let least = vecmin(v(xdut.xtx.n3)-v(xdut.tx_b2))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xtx.n3)-v(xdut.xtx.b3))
+  let least = vecmin(v(xdut.xtx.n3)-v(xdut.tx_b3))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xtx.n4)-v(xdut.xtx.b3))
+  let least = vecmin(v(xdut.xtx.n4)-v(xdut.tx_b3))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b1))
+  let least = vecmin(v(xdut.tx_dnw)-v(xdut.tx_b1))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b2))
+  let least = vecmin(v(xdut.tx_dnw)-v(xdut.tx_b2))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b3))
+  let least = vecmin(v(xdut.tx_dnw)-v(xdut.tx_b3))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xtx.dnw))
+  let least = vecmin(v(xdut.tx_dnw))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.n1)-v(xdut.xsh.b1))
+  let least = vecmin(v(xdut.xsh.n1)-v(xdut.sh_b1))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.n2)-v(xdut.xsh.b1))
+  let least = vecmin(v(xdut.xsh.n2)-v(xdut.sh_b1))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.n2)-v(xdut.xsh.b2))
+  let least = vecmin(v(xdut.xsh.n2)-v(xdut.sh_b2))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.n3)-v(xdut.xsh.b2))
+  let least = vecmin(v(xdut.xsh.n3)-v(xdut.sh_b2))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.n3)-v(xdut.xsh.b3))
+  let least = vecmin(v(xdut.xsh.n3)-v(xdut.sh_b3))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.n4)-v(xdut.xsh.b3))
+  let least = vecmin(v(xdut.xsh.n4)-v(xdut.sh_b3))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b1))
+  let least = vecmin(v(xdut.sh_dnw)-v(xdut.sh_b1))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b2))
+  let least = vecmin(v(xdut.sh_dnw)-v(xdut.sh_b2))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b3))
+  let least = vecmin(v(xdut.sh_dnw)-v(xdut.sh_b3))
   if -least gt on_forward
     let on_forward = -least
   end
-  let least = vecmin(v(xdut.xsh.dnw))
+  let least = vecmin(v(xdut.sh_dnw))
   if -least gt on_forward
     let on_forward = -least
   end

@@ -25,9 +25,9 @@ rrx rx 0 50
 xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
 
 .save v(ant) v(rx) v(tx)
-+ v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.xtx.b1) v(xdut.xtx.b2) v(xdut.xtx.b3) v(xdut.xtx.dnw)
-+ v(xdut.xrx.n1) v(xdut.xrx.n2) v(xdut.xrx.n3) v(xdut.xrx.n4) v(xdut.xrx.b1) v(xdut.xrx.b2) v(xdut.xrx.b3) v(xdut.xrx.dnw)
-+ v(xdut.xsh.n1) v(xdut.xsh.n2) v(xdut.xsh.n3) v(xdut.xsh.n4) v(xdut.xsh.b1) v(xdut.xsh.b2) v(xdut.xsh.b3) v(xdut.xsh.dnw)
++ v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.tx_b1) v(xdut.tx_b2) v(xdut.tx_b3) v(xdut.tx_dnw)
++ v(xdut.xrx.n1) v(xdut.xrx.n2) v(xdut.xrx.n3) v(xdut.xrx.n4) v(xdut.rx_b1) v(xdut.rx_b2) v(xdut.rx_b3) v(xdut.rx_dnw)
++ v(xdut.xsh.n1) v(xdut.xsh.n2) v(xdut.xsh.n3) v(xdut.xsh.n4) v(xdut.sh_b1) v(xdut.sh_b2) v(xdut.sh_b3) v(xdut.sh_dnw)
 
 .control
 * eight periods to settle from the operating point; the record keeps the last four and a bit
@@ -40,125 +40,125 @@ tran 4p 13.3333n 8.5n 4p
 let off_margin = 100
 let on_forward = -100
 * xrx
-let r = vecmin(v(xdut.xrx.n1)-v(xdut.xrx.b1))
+let r = vecmin(v(xdut.xrx.n1)-v(xdut.rx_b1))
 if r lt off_margin
   let off_margin = r
 end
-let r = vecmin(v(xdut.xrx.n2)-v(xdut.xrx.b1))
+let r = vecmin(v(xdut.xrx.n2)-v(xdut.rx_b1))
 if r lt off_margin
   let off_margin = r
 end
-let r = vecmin(v(xdut.xrx.n2)-v(xdut.xrx.b2))
+let r = vecmin(v(xdut.xrx.n2)-v(xdut.rx_b2))
 if r lt off_margin
   let off_margin = r
 end
-let r = vecmin(v(xdut.xrx.n3)-v(xdut.xrx.b2))
+let r = vecmin(v(xdut.xrx.n3)-v(xdut.rx_b2))
 if r lt off_margin
   let off_margin = r
 end
-let r = vecmin(v(xdut.xrx.n3)-v(xdut.xrx.b3))
+let r = vecmin(v(xdut.xrx.n3)-v(xdut.rx_b3))
 if r lt off_margin
   let off_margin = r
 end
-let r = vecmin(v(xdut.xrx.n4)-v(xdut.xrx.b3))
+let r = vecmin(v(xdut.xrx.n4)-v(xdut.rx_b3))
 if r lt off_margin
   let off_margin = r
 end
-let r = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b1))
+let r = vecmin(v(xdut.rx_dnw)-v(xdut.rx_b1))
 if r lt off_margin
   let off_margin = r
 end
-let r = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b2))
+let r = vecmin(v(xdut.rx_dnw)-v(xdut.rx_b2))
 if r lt off_margin
   let off_margin = r
 end
-let r = vecmin(v(xdut.xrx.dnw)-v(xdut.xrx.b3))
+let r = vecmin(v(xdut.rx_dnw)-v(xdut.rx_b3))
 if r lt off_margin
   let off_margin = r
 end
-let r = vecmin(v(xdut.xrx.dnw))
+let r = vecmin(v(xdut.rx_dnw))
 if r lt off_margin
   let off_margin = r
 end
 * xtx
-let r = vecmin(v(xdut.xtx.n1)-v(xdut.xtx.b1))
+let r = vecmin(v(xdut.xtx.n1)-v(xdut.tx_b1))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xtx.n2)-v(xdut.xtx.b1))
+let r = vecmin(v(xdut.xtx.n2)-v(xdut.tx_b1))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xtx.n2)-v(xdut.xtx.b2))
+let r = vecmin(v(xdut.xtx.n2)-v(xdut.tx_b2))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xtx.n3)-v(xdut.xtx.b2))
+let r = vecmin(v(xdut.xtx.n3)-v(xdut.tx_b2))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xtx.n3)-v(xdut.xtx.b3))
+let r = vecmin(v(xdut.xtx.n3)-v(xdut.tx_b3))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xtx.n4)-v(xdut.xtx.b3))
+let r = vecmin(v(xdut.xtx.n4)-v(xdut.tx_b3))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b1))
+let r = vecmin(v(xdut.tx_dnw)-v(xdut.tx_b1))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b2))
+let r = vecmin(v(xdut.tx_dnw)-v(xdut.tx_b2))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xtx.dnw)-v(xdut.xtx.b3))
+let r = vecmin(v(xdut.tx_dnw)-v(xdut.tx_b3))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xtx.dnw))
+let r = vecmin(v(xdut.tx_dnw))
 if -r gt on_forward
   let on_forward = -r
 end
 * xsh
-let r = vecmin(v(xdut.xsh.n1)-v(xdut.xsh.b1))
+let r = vecmin(v(xdut.xsh.n1)-v(xdut.sh_b1))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xsh.n2)-v(xdut.xsh.b1))
+let r = vecmin(v(xdut.xsh.n2)-v(xdut.sh_b1))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xsh.n2)-v(xdut.xsh.b2))
+let r = vecmin(v(xdut.xsh.n2)-v(xdut.sh_b2))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xsh.n3)-v(xdut.xsh.b2))
+let r = vecmin(v(xdut.xsh.n3)-v(xdut.sh_b2))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xsh.n3)-v(xdut.xsh.b3))
+let r = vecmin(v(xdut.xsh.n3)-v(xdut.sh_b3))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xsh.n4)-v(xdut.xsh.b3))
+let r = vecmin(v(xdut.xsh.n4)-v(xdut.sh_b3))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b1))
+let r = vecmin(v(xdut.sh_dnw)-v(xdut.sh_b1))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b2))
+let r = vecmin(v(xdut.sh_dnw)-v(xdut.sh_b2))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xsh.dnw)-v(xdut.xsh.b3))
+let r = vecmin(v(xdut.sh_dnw)-v(xdut.sh_b3))
 if -r gt on_forward
   let on_forward = -r
 end
-let r = vecmin(v(xdut.xsh.dnw))
+let r = vecmin(v(xdut.sh_dnw))
 if -r gt on_forward
   let on_forward = -r
 end

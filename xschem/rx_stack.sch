@@ -13,6 +13,10 @@ C {ipin.sym} -380 -300 0 0 {name=p3 lab=gate}
 C {ipin.sym} -380 -260 0 0 {name=p4 lab=bias}
 C {iopin.sym} -380 -220 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -380 -180 0 1 {name=p6 lab=vss}
+C {iopin.sym} -380 -140 0 1 {name=p7 lab=b1}
+C {iopin.sym} -380 -100 0 1 {name=p8 lab=b2}
+C {iopin.sym} -380 -60 0 1 {name=p9 lab=b3}
+C {iopin.sym} -380 -20 0 1 {name=p10 lab=dnw}
 
 T {BLOCKING CAPACITORS} -200 -400 0 0 0.3 0.3 {}
 T {30 pF, 12 Ohm at 900 MHz; bottom plate on the port side,
@@ -94,24 +98,12 @@ C {lab_pin.sym} 780 20 0 0 {name=l46 sig_type=std_logic lab=vss}
 
 T {DEEP N-WELL} -400 140 0 0 0.3 0.3 {}
 T {40 kOhm to VDD: well follows the swing, tau about 40 ns.
-Well diodes at the estimated drawn areas: p-well 9 x 46 um each,
-deep n-well 39 x 52 um (the model has no well junctions)} -400 170 0 0 0.2 0.2 {}
+Bodies and deep n-well are ports, because LVS has no device for the
+well diodes. The top assembly carries them at the drawn areas.} -400 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 320 0 0 {name=R11 W=0.35 L=39.24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 290 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -300 350 0 0 {name=l48 sig_type=std_logic lab=dnw}
 C {lab_pin.sym} -320 320 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/diode.sym} -200 320 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=414 perim=110 spiceprefix=X}
-C {lab_pin.sym} -200 290 0 0 {name=l50 sig_type=std_logic lab=dnw}
-C {lab_pin.sym} -200 350 0 0 {name=l51 sig_type=std_logic lab=b1}
-C {sky130_fd_pr/diode.sym} -100 320 0 0 {name=D2 model=model__parasitic__diode_pw2dn area=414 perim=110 spiceprefix=X}
-C {lab_pin.sym} -100 290 0 0 {name=l52 sig_type=std_logic lab=dnw}
-C {lab_pin.sym} -100 350 0 0 {name=l53 sig_type=std_logic lab=b2}
-C {sky130_fd_pr/diode.sym} 0 320 0 0 {name=D3 model=model__parasitic__diode_pw2dn area=414 perim=110 spiceprefix=X}
-C {lab_pin.sym} 0 290 0 0 {name=l54 sig_type=std_logic lab=dnw}
-C {lab_pin.sym} 0 350 0 0 {name=l55 sig_type=std_logic lab=b3}
-C {sky130_fd_pr/diode.sym} 100 320 0 0 {name=D4 model=model__parasitic__diode_ps2dn area=2028 perim=182 spiceprefix=X}
-C {lab_pin.sym} 100 290 0 0 {name=l56 sig_type=std_logic lab=dnw}
-C {lab_pin.sym} 100 350 0 0 {name=l57 sig_type=std_logic lab=vss}
 
 T {FEED-FORWARD CAPACITORS} 300 140 0 0 0.3 0.3 {}
 T {In TX mode this off stack takes the whole ANT swing (2.8 V peak at VSWR 3), and its
@@ -129,25 +121,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 320 0 0 {name=C5 model=cap_mim_m3_1 W=8.93
 C {lab_pin.sym} 600 290 0 0 {name=l62 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 600 350 0 0 {name=l63 sig_type=std_logic lab=g1}
 T {160 fF} 620 330 0 0 0.2 0.2 {}
-
-T {ESTIMATED WIRE LOADS} -400 440 0 0 0.3 0.3 {}
-T {Estimates until the stack is drawn: port-side bottom plate and strap 0.22 pF,
-end nodes 30 fF, inner nodes 15 fF} -400 470 0 0 0.2 0.2 {}
-C {capa.sym} -300 600 0 0 {name=C9 value=220f m=1}
-C {lab_pin.sym} -300 570 0 0 {name=l70 sig_type=std_logic lab=a}
-C {lab_pin.sym} -300 630 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {capa.sym} -200 600 0 0 {name=C10 value=220f m=1}
-C {lab_pin.sym} -200 570 0 0 {name=l72 sig_type=std_logic lab=b}
-C {lab_pin.sym} -200 630 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {capa.sym} -100 600 0 0 {name=C11 value=30f m=1}
-C {lab_pin.sym} -100 570 0 0 {name=l74 sig_type=std_logic lab=n1}
-C {lab_pin.sym} -100 630 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {capa.sym} 0 600 0 0 {name=C12 value=15f m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l76 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 0 630 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {capa.sym} 100 600 0 0 {name=C13 value=15f m=1}
-C {lab_pin.sym} 100 570 0 0 {name=l78 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 100 630 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {capa.sym} 200 600 0 0 {name=C14 value=30f m=1}
-C {lab_pin.sym} 200 570 0 0 {name=l80 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 200 630 0 0 {name=l81 sig_type=std_logic lab=vss}
