@@ -5,8 +5,8 @@ PYTHON ?= python3
 LEAVES := tx_stack rx_stack shunt_stack driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test clean
-all: netlists seq-synth seq-cosim
+.PHONY: all netlists layout core-png test clean
+all: netlists layout seq-synth seq-cosim
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,20 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+# LAYOUT
+# One Magic run for each stack; see layout/stacks.tcl for why.
+STACKS := tx_stack rx_stack shunt_stack
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(STACKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/stacks.tcl
+	mkdir -p build/layout
+	STACK=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/stacks.tcl > build/layout/$*.log 2>&1
+	test -s $@
+
+core-png: layout
+	$(PYTHON_EXE) layout/core_png.py build/layout doc/core.png
 
 test:
 	$(PYTHON) -m pytest -q tests
