@@ -5,8 +5,8 @@ PYTHON ?= python3
 LEAVES := tx_stack rx_stack shunt_stack driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout core-png test clean
-all: netlists layout seq-synth seq-cosim
+.PHONY: all netlists layout merged core-png test clean
+all: netlists layout merged seq-synth seq-cosim
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,14 @@ build/layout/%.gds: layout/stacks.tcl
 	mkdir -p build/layout
 	STACK=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/stacks.tcl > build/layout/$*.log 2>&1
 	test -s $@
+
+# Simulated stack netlists: Magic's extraction with its parallel fingers merged
+merged: $(STACKS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py
+	mkdir -p build/merged
+	signoff extract signoff/$*.toml $* -D merged=
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 core-png: layout
 	$(PYTHON_EXE) layout/core_png.py build/layout doc/core.png
