@@ -17,29 +17,34 @@ xsh rx_s sh_b shg shb vdd vss sh_b1 sh_b2 sh_b3 sh_dnw shunt_stack
 
 * WELL DIODES
 * The device model has no well junctions and LVS has no device for these
-* diodes, so they sit here at each stack's drawn p-well and deep n-well areas.
-xd_tx1 tx_b1 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=801 perim=196
-xd_tx2 tx_b2 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=801 perim=196
-xd_tx3 tx_b3 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=801 perim=196
-xd_txw vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=3705 perim=268
-xd_rx1 rx_b1 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=414 perim=110
-xd_rx2 rx_b2 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=414 perim=110
-xd_rx3 rx_b3 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=414 perim=110
-xd_rxw vss rx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=2028 perim=182
-xd_sh1 sh_b1 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=288 perim=82
-xd_sh2 sh_b2 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=288 perim=82
-xd_sh3 sh_b3 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=288 perim=82
-xd_shw vss sh_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1482 perim=154
+* diodes, so they sit here at each stack's drawn p-well and deep n-well areas
+* (layout/stacks.tcl). The simulated stack netlists leave out Magic's linear
+* well capacitance, so each well is counted once.
+xd_tx1 tx_b1 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=901.8 perim=120.96
+xd_tx2 tx_b2 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=901.8 perim=120.96
+xd_tx3 tx_b3 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=901.8 perim=120.96
+xd_txw vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=3559.7 perim=305.2
+xd_rx1 rx_b1 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=528.6 perim=98.88
+xd_rx2 rx_b2 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=528.6 perim=98.88
+xd_rx3 rx_b3 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=528.6 perim=98.88
+xd_rxw vss rx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1916.2 perim=251.9
+xd_sh1 sh_b1 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=398.8 perim=91.2
+xd_sh2 sh_b2 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=398.8 perim=91.2
+xd_sh3 sh_b3 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=398.8 perim=91.2
+xd_shw vss sh_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1500.5 perim=244.2
 
-* ESTIMATED RF WIRING RESISTANCE
-* Metal and via resistance of each stack end (met4 strap about 6 squares, the
-* capacitor plate and the finger straps), 0.55 Ohm an end until the core is drawn.
-* Extraction is capacitance only, so these stay after layout.
-rw_tx_a tx tx_a 0.55
-rw_tx_b ant ant_t 0.55
-rw_rx_a ant ant_r 0.55
-rw_rx_b rx rx_a 0.55
-rw_sh_a rx rx_s 0.55
-rw_sh_b sh_b vss 0.55
+* RF WIRING RESISTANCE
+* Extraction is capacitance only, so the strap resistance of each stack end is
+* put here from the drawn geometry: met4 strap squares at 0.047 Ohm, via3 cuts at
+* 3.41 Ohm in parallel, the capacitor plates feeding from one edge (about
+* 0.03 Ohm), and 0.1 Ohm for the undrawn join of the assembly (a met4 run of
+* about 40 by 20 um). TX ends: 1.0 square, 512 cuts. RX ends: 0.65 and 0.46
+* squares, 296 cuts. Shunt ends: 0.87 and 0.61 squares, 216 cuts.
+rw_tx_a tx tx_a 0.19
+rw_tx_b ant ant_t 0.19
+rw_rx_a ant ant_r 0.18
+rw_rx_b rx rx_a 0.17
+rw_sh_a rx rx_s 0.20
+rw_sh_b sh_b vss 0.18
 
 .ends antsw
