@@ -61,3 +61,32 @@ configuration now simulates the sequencer's kit cells from their extracted
 layouts (parasitics "c"), which carry junction areas and wiring capacitance.
 The idle bench then reaches every mode and gives 6.21 uA at tt, against
 1.85 uA from the bare cell netlists and no clock buffer.
+
+## Resistor marker lost in the second stack of one Magic run
+
+The first layout script drew all three stacks in one Magic session. The RX and
+shunt stacks then extracted their resistors as res_generic_po and failed LVS,
+because writing the same kit resistor cell into a second GDS dropped its marker
+layer. The Makefile now runs Magic once for each stack.
+
+## Via enclosure at the resistor stubs
+
+The first DRC pass of the drawn stacks failed via.5a at the stubs where the
+resistors meet the bias and gate buses. Wider metal1 around each via, and the
+deep n-well resistor's stub drawn towards its bus, cleared it in both KLayout's
+deck and Magic's full rules.
+
+## Plate capacitance read as on-resistance
+
+The first stack_ron bench drove one port and read the real part of the port
+impedance, so the capacitor plates' capacitance to ground appeared as series
+resistance (the TX stack read 4.84 Ohm at slow). The bench now takes the real
+part of -1/Y21 from one run driven from each port, and reads 3.92 Ohm at slow.
+
+## Extracted stacks without diffusion resistance
+
+Magic's extraction carries no source and drain diffusion resistance, which the
+kit's model takes from nrd and nrs. The every-finger netlist read about 15%
+less on-resistance than the schematic. The finger merge (layout/merge_fingers.py)
+sets nrd and nrs to 0.29 um over the merged width, as the kit's symbol does, and
+the extracted and schematic stacks then agree within 0.03 Ohm at tt and slow.
