@@ -49,3 +49,9 @@ signoff: all
 table: netlists
 	signoff sim signoff/antsw.toml tx
 	cat build/signoff/antsw.sim.tx/spec/table.md
+
+# CONVERGENCE
+# tx at tt beside its reruns with half the step, reltol 1e-4 and a later window
+.PHONY: convergence
+convergence: netlists
+	$(PYTHON) benches/convergence.py --corner tt

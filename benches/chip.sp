@@ -7,7 +7,9 @@
 .param vrx={sqrt(8*50*1e-3*pow(10, prx/10))}
 
 * RF windows are 12 periods ending 50 ns before the next mode change: TX at
-* the end of the first TX segment, ANT to RX in RX and in isolate
+* the end of the first TX segment, ANT to RX in RX and in isolate. Loss is
+* taken from the last 4 periods. It settles within a few periods, while the
+* junction levels need about 100 ns, so the bursts stay short.
 .param period={1/900meg}
 .param txwin={8u - 50n - 12*period}
 .param rxwin={15u - 50n - 12*period}
@@ -46,14 +48,14 @@ lant ant lant_r {lant}
 rlant lant_r 0 {2*3.14159265*0.9e9*lant/30}
 rrx rx 0 50
 
-* Breakpoints every 10 ps inside the RF windows, so the burst is sampled finely
-* while the rest of the run takes 2 ns steps. A pulse needs a non-zero width,
-* or ngspice sets no breakpoints for it.
-vpace_tx pace_tx 0 pulse(0 1 {txwin - 0.1n} 10p 10p 10p 40p 340)
+* Breakpoints every 2 ps through each burst, the step of the tx bench's
+* measured window, while the rest of the run takes 2 ns steps. A pulse needs a
+* non-zero width, or ngspice sets no breakpoints for it.
+vpace_tx pace_tx 0 pulse(0 1 {txwin - 0.1n} 2p 2p 2p 8p 1700)
 rpace_tx pace_tx 0 1k
-vpace_rx pace_rx 0 pulse(0 1 {rxwin - 0.1n} 10p 10p 10p 40p 340)
+vpace_rx pace_rx 0 pulse(0 1 {rxwin - 0.1n} 2p 2p 2p 8p 1700)
 rpace_rx pace_rx 0 1k
-vpace_iso pace_iso 0 pulse(0 1 {isowin - 0.1n} 10p 10p 10p 40p 340)
+vpace_iso pace_iso 0 pulse(0 1 {isowin - 0.1n} 2p 2p 2p 8p 1700)
 rpace_iso pace_iso 0 1k
 
 .save v(ant) v(rx) v(tx_gate) v(rx_gate) v(sh_gate)

@@ -9,6 +9,13 @@
 * The series L or C that a phase does not use is set to a negligible value.
 .param rload=150 lload=1p cload=1u
 
+* STEADY STATE
+* Gates and bodies return through 10 kOhm and the stack ends through 20 kOhm,
+* so their RF levels take tens of ns to form. Each phase measures the last four
+* periods of 108 (116 to 120 ns).
+.param period={1/900meg}
+.param window={104*period}
+
 * SUPPLY AND MODE
 vdd vdd 0 {vdd}
 vtxg tx_gate 0 {vdd}
@@ -30,6 +37,12 @@ rrx rx 0 50
 
 xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
 
+* Breakpoints every 2 ps over the measured periods, while the settling part
+* runs at the 4 ps limit of the tran line. Coarser settling steps drift the
+* bodies by a numerical DC current.
+vpace pace 0 pulse(0 1 {window - 20p} 2p 2p 2p 8p 600)
+rpace pace 0 1k
+
 .save v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.xtx.g1) v(xdut.xtx.g2) v(xdut.xtx.g3) v(xdut.tx_b1) v(xdut.tx_b2) v(xdut.tx_b3) v(xdut.tx_dnw)
 + v(xdut.xrx.n1) v(xdut.xrx.n2) v(xdut.xrx.n3) v(xdut.xrx.n4) v(xdut.xrx.g1) v(xdut.xrx.g2) v(xdut.xrx.g3) v(xdut.rx_b1) v(xdut.rx_b2) v(xdut.rx_b3) v(xdut.rx_dnw)
 + v(xdut.xsh.n1) v(xdut.xsh.n2) v(xdut.xsh.n3) v(xdut.xsh.n4) v(xdut.xsh.g1) v(xdut.xsh.g2) v(xdut.xsh.g3) v(xdut.sh_b1) v(xdut.sh_b2) v(xdut.sh_b3) v(xdut.sh_dnw)
@@ -37,6 +50,7 @@ xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
 .control
 let vds = 0
 let vgate = 0
+let junction_margin = 100
 let off_margin = 100
 let on_forward = -100
 foreach phase 0 90 180 270
@@ -61,244 +75,80 @@ foreach phase 0 90 180 270
     alterparam cload=4.4210p
   end
   reset
-  tran 4p 13.3333n 8.5n 4p
+  tran 4p 120n 115.5n 4p
 
   * DEVICE VOLTAGES
-  let peak = vecmax(abs(v(xdut.xtx.n1)-v(xdut.xtx.n2)))
-  if peak gt vds
-    let vds = peak
-  end
-  let peak = vecmax(abs(v(xdut.xtx.g1)-v(xdut.xtx.n1)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xtx.g1)-v(xdut.xtx.n2)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xtx.n2)-v(xdut.xtx.n3)))
-  if peak gt vds
-    let vds = peak
-  end
-  let peak = vecmax(abs(v(xdut.xtx.g2)-v(xdut.xtx.n2)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xtx.g2)-v(xdut.xtx.n3)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xtx.n3)-v(xdut.xtx.n4)))
-  if peak gt vds
-    let vds = peak
-  end
-  let peak = vecmax(abs(v(xdut.xtx.g3)-v(xdut.xtx.n3)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xtx.g3)-v(xdut.xtx.n4)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xrx.n1)-v(xdut.xrx.n2)))
-  if peak gt vds
-    let vds = peak
-  end
-  let peak = vecmax(abs(v(xdut.xrx.g1)-v(xdut.xrx.n1)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xrx.g1)-v(xdut.xrx.n2)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xrx.n2)-v(xdut.xrx.n3)))
-  if peak gt vds
-    let vds = peak
-  end
-  let peak = vecmax(abs(v(xdut.xrx.g2)-v(xdut.xrx.n2)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xrx.g2)-v(xdut.xrx.n3)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xrx.n3)-v(xdut.xrx.n4)))
-  if peak gt vds
-    let vds = peak
-  end
-  let peak = vecmax(abs(v(xdut.xrx.g3)-v(xdut.xrx.n3)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xrx.g3)-v(xdut.xrx.n4)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xsh.n1)-v(xdut.xsh.n2)))
-  if peak gt vds
-    let vds = peak
-  end
-  let peak = vecmax(abs(v(xdut.xsh.g1)-v(xdut.xsh.n1)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xsh.g1)-v(xdut.xsh.n2)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xsh.n2)-v(xdut.xsh.n3)))
-  if peak gt vds
-    let vds = peak
-  end
-  let peak = vecmax(abs(v(xdut.xsh.g2)-v(xdut.xsh.n2)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xsh.g2)-v(xdut.xsh.n3)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xsh.n3)-v(xdut.xsh.n4)))
-  if peak gt vds
-    let vds = peak
-  end
-  let peak = vecmax(abs(v(xdut.xsh.g3)-v(xdut.xsh.n3)))
-  if peak gt vgate
-    let vgate = peak
-  end
-  let peak = vecmax(abs(v(xdut.xsh.g3)-v(xdut.xsh.n4)))
-  if peak gt vgate
-    let vgate = peak
+  * Drain to source of each device, and its gate to either terminal
+  set drains = ( n1 n2 n3 g1 g1 g2 g2 g3 g3 )
+  set sources = ( n2 n3 n4 n1 n2 n2 n3 n3 n4 )
+  foreach stack tx rx sh
+    let n1 = v(xdut.x{$stack}.n1)
+    let n2 = v(xdut.x{$stack}.n2)
+    let n3 = v(xdut.x{$stack}.n3)
+    let n4 = v(xdut.x{$stack}.n4)
+    let g1 = v(xdut.x{$stack}.g1)
+    let g2 = v(xdut.x{$stack}.g2)
+    let g3 = v(xdut.x{$stack}.g3)
+    foreach pair 1 2 3 4 5 6 7 8 9
+      let peak = vecmax(abs($drains[$pair] - $sources[$pair]))
+      if $pair le 3
+        if peak gt vds
+          let vds = peak
+        end
+      else
+        if peak gt vgate
+          let vgate = peak
+        end
+      end
+    end
   end
 
+  * MODE
+  * TX series and RX shunt conduct, RX series is off
+  let on_tx = 1
+  let on_rx = 0
+  let on_sh = 1
+
   * JUNCTIONS
-  let least = vecmin(v(xdut.xrx.n1)-v(xdut.rx_b1))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.xrx.n2)-v(xdut.rx_b1))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.xrx.n2)-v(xdut.rx_b2))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.xrx.n3)-v(xdut.rx_b2))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.xrx.n3)-v(xdut.rx_b3))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.xrx.n4)-v(xdut.rx_b3))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.rx_dnw)-v(xdut.rx_b1))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.rx_dnw)-v(xdut.rx_b2))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.rx_dnw)-v(xdut.rx_b3))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.rx_dnw))
-  if least lt off_margin
-    let off_margin = least
-  end
-  let least = vecmin(v(xdut.xtx.n1)-v(xdut.tx_b1))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xtx.n2)-v(xdut.tx_b1))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xtx.n2)-v(xdut.tx_b2))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xtx.n3)-v(xdut.tx_b2))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xtx.n3)-v(xdut.tx_b3))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xtx.n4)-v(xdut.tx_b3))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.tx_dnw)-v(xdut.tx_b1))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.tx_dnw)-v(xdut.tx_b2))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.tx_dnw)-v(xdut.tx_b3))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.tx_dnw))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xsh.n1)-v(xdut.sh_b1))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xsh.n2)-v(xdut.sh_b1))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xsh.n2)-v(xdut.sh_b2))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xsh.n3)-v(xdut.sh_b2))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xsh.n3)-v(xdut.sh_b3))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.xsh.n4)-v(xdut.sh_b3))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.sh_dnw)-v(xdut.sh_b1))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.sh_dnw)-v(xdut.sh_b2))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.sh_dnw)-v(xdut.sh_b3))
-  if -least gt on_forward
-    let on_forward = -least
-  end
-  let least = vecmin(v(xdut.sh_dnw))
-  if -least gt on_forward
-    let on_forward = -least
+  * Every drain and source to its p-well, each p-well to the deep n-well and the
+  * deep n-well to substrate, as reverse bias. The off stack gives its least
+  * reverse bias, the on stacks their largest forward voltage, and all of them
+  * together the least reverse bias of any junction.
+  set cathodes = ( n1 n2 n2 n3 n3 n4 dnw dnw dnw dnw )
+  set anodes = ( b1 b1 b2 b2 b3 b3 b1 b2 b3 substrate )
+  foreach stack tx rx sh
+    let n1 = v(xdut.x{$stack}.n1)
+    let n2 = v(xdut.x{$stack}.n2)
+    let n3 = v(xdut.x{$stack}.n3)
+    let n4 = v(xdut.x{$stack}.n4)
+    let b1 = v(xdut.{$stack}_b1)
+    let b2 = v(xdut.{$stack}_b2)
+    let b3 = v(xdut.{$stack}_b3)
+    let dnw = v(xdut.{$stack}_dnw)
+    let substrate = 0 * dnw
+    let on = on_{$stack}
+    foreach junction 1 2 3 4 5 6 7 8 9 10
+      let least = vecmin($cathodes[$junction] - $anodes[$junction])
+      if least lt junction_margin
+        let junction_margin = least
+      end
+      if on gt 0
+        if -least gt on_forward
+          let on_forward = -least
+        end
+      else
+        if least lt off_margin
+          let off_margin = least
+        end
+      end
+    end
   end
   destroy all
 end
 
 echo "vds_v = $&vds"
 echo "vgate_v = $&vgate"
+echo "junction_margin_v = $&junction_margin"
 echo "off_margin_v = $&off_margin"
 echo "on_forward_v = $&on_forward"
 .endc

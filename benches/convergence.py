@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = Path("build/convergence")
+POST = ("python3 benches/rfmeasure.py tx.txt --f0 900e6 --avail-dbm 15.4 "
+        "--out 'v(ant)' --iso 'v(rx)'")
+FIGURES = ["il_db", "hd3_dbc", "iso_db", "off_margin_v", "on_forward_v",
+           "junction_margin_v"]
+SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+
+TRAN = re.compile(r"^tran 4p 120n 115\.5n 4p$", re.M)
+PACE = re.compile(r"^vpace pace 0 pulse\(0 1 \{window - 20p\} 2p 2p 2p 8p 600\)$", re.M)
+WINDOW = re.compile(r"^\.param window=\{104\*period\}$", re.M)
+
+
+class VariantError(Exception):
+    pass
+
+
+# VARIANTS
+# Each rerun changes one setting of the bench deck. The deck's own lines are
+# matched exactly, so a changed bench stops this run instead of being half edited.
+
+def replace(pattern, new, text):
+    result, count = pattern.subn(new, text)
+    if count != 1:
+        raise VariantError(f"benches/tx.sp: {pattern.pattern!r} found {count} times")
+    return result
+
+
+def half_step(deck):
+    deck = replace(TRAN, "tran 2p 120n 115.5n 2p", deck)
+    return replace(PACE, "vpace pace 0 pulse(0 1 {window - 20p} 1p 1p 1p 4p 1200)", deck)
+
+
+def tight_reltol(deck):
+    return deck.replace("\n.control\n", "\n.options reltol=1e-4\n\n.control\n", 1)
+
+
+def late_window(deck):
+    deck = replace(WINDOW, ".param window={212*period}", deck)
+    return replace(TRAN, "tran 4p 240n 235.5n 4p", deck)
+
+
+VARIANTS = [
+    ("tx", None, "bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-3"),
+    ("tx_half", half_step, "half step: 2 ps, 1 ps in the window"),
+    ("tx_reltol", tight_reltol, "reltol 1e-4"),
+    ("tx_late", late_window, "late window: 236 to 240 ns"),
+]
+
+
+def write_variants(corner):
+    (ROOT / FOLDER).mkdir(parents=True, exist_ok=True)
+    deck = (ROOT / "benches/tx.sp").read_text()
+    lines = ['include = "signoff/antsw.toml"', ""]
+    for name, change, _ in VARIANTS:
+        if change is None:
+            continue
+        if "tx.txt" not in deck or ".control" not in deck:
+            raise VariantError("benches/tx.sp has no record or control section")
+        (ROOT / FOLDER / f"{name}.sp").write_text(change(deck))
+        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{FOLDER}/{name}.sp"',
+                  f'post = "{POST}"', "minutes = 60", ""]
+    config = ROOT / FOLDER / "convergence.toml"
+    config.write_text("\n".join(lines))
+    return config
+
+
+# RUNS
+
+def start(name, config, corner):
+    config_arg = "signoff/antsw.toml" if name == "tx" else str(config.relative_to(ROOT))
+    log = open(ROOT / FOLDER / f"{name}.log", "w")
+    process = subprocess.Popen(["signoff", "sim", config_arg, name, "--corner", corner],
+                               cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def figures_of(name, corner):
+    text = (ROOT / FOLDER / f"{name}.log").read_text()
+    for line in text.splitlines():
+        match = SUMMARY.match(line)
+        if match and match[1] == name and match[2] == corner:
+            return dict(pair.split("=") for pair in match[3].split(", "))
+    return {}
+
+
+def run_all(config, corner, jobs):
+    waiting = [name for name, _, _ in VARIANTS]
+    running = {}
+    results = {}
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            name = waiting.pop(0)
+            running[name] = start(name, config, corner)
+        pid, status, usage = os.wait4(-1, 0)
+        for name, (process, log) in list(running.items()):
+            if process.pid == pid:
+                log.close()
+                process.returncode = os.waitstatus_to_exitcode(status)
+                results[name] = (process.returncode,
+                                 usage.ru_utime + usage.ru_stime)
+                del running[name]
+    return results
+
+
+# TABLE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Rerun tx with half the step, a tighter reltol and a later window.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args(argv)
+
+    try:
+        config = write_variants(args.corner)
+    except VariantError as error:
+        print(f"convergence: error: {error}", file=sys.stderr)
+        return 1
+
+    began = time.time()
+    results = run_all(config, args.corner, args.jobs)
+    wall = time.time() - began
+
+    table = ["| Run | " + " | ".join(FIGURES) + " | CPU s |",
+             "|---|" + "---|" * (len(FIGURES) + 1)]
+    failed = False
+    reference = figures_of("tx", args.corner)
+    for name, _, about in VARIANTS:
+        figures = figures_of(name, args.corner)
+        returncode, cpu = results[name]
+        missing = [figure for figure in FIGURES if figure not in figures]
+        if missing:
+            failed = True
+            print(f"convergence: {name} printed no {' '.join(missing)}"
+                  f" (exit {returncode}, see {FOLDER}/{name}.log)", file=sys.stderr)
+        cells = []
+        for figure in FIGURES:
+            value = figures.get(figure, "none")
+            if name != "tx" and figure in figures and figure in reference:
+                shift = float(figures[figure]) - float(reference[figure])
+                value = f"{value} ({shift:+.4f})"
+            cells.append(value)
+        table.append(f"| {about} | " + " | ".join(cells) + f" | {cpu:.0f} |")
+
+    text = "\n".join(table)
+    print(text)
+    print(f"\n{args.corner}, wall {wall:.0f} s; each shift is against the bench's own figure")
+    (ROOT / FOLDER / "table.md").write_text(text + "\n")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
