@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := tx_stack rx_stack shunt_stack driver
+LEAVES := tx_stack rx_stack shunt_stack driver lowbias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists test clean

@@ -3,12 +3,16 @@
 .subckt antsw ant tx rx vdd vss tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias
 
 * DRIVERS
-xdrv_txg tx_gate txg vdd vss driver
-xdrv_txb tx_bias txb vdd vss driver
-xdrv_rxg rx_gate rxg vdd vss driver
-xdrv_rxb rx_bias rxb vdd vss driver
-xdrv_shg sh_gate shg vdd vss driver
-xdrv_shb sh_bias shb vdd vss driver
+* Bias lines of the stacks that carry the TX swing return to a low level of
+* about 0.2 V, so the on stacks' junctions stay reverse-biased. The level is
+* sensed at the instance; the sense pin is separate for the loop-gain bench.
+xlow vdd vss bias_low bias_low lowbias
+xdrv_txg tx_gate txg vdd vss vss driver
+xdrv_txb tx_bias txb vdd vss bias_low driver
+xdrv_rxg rx_gate rxg vdd vss vss driver
+xdrv_rxb rx_bias rxb vdd vss vss driver
+xdrv_shg sh_gate shg vdd vss vss driver
+xdrv_shb sh_bias shb vdd vss bias_low driver
 
 * STACKS
 xtx tx_a ant_t txg txb vdd vss tx_b1 tx_b2 tx_b3 tx_dnw tx_stack

@@ -7,11 +7,13 @@ E {}
 T {INPUT INVERTER} 0 -200 0 0 0.3 0.3 {}
 T {minimum size, so the sequencer sees about 2 fF} 0 -170 0 0 0.2 0.2 {}
 T {OUTPUT INVERTER} 300 -200 0 0 0.3 0.3 {}
-T {about 200 Ohm each way, under 1% of the 20 kOhm bias resistors} 300 -170 0 0 0.2 0.2 {}
+T {about 200 Ohm each way, under 1% of the 20 kOhm bias resistors.
+The pull-down returns to low: VSS on gate lines, the low bias on bias lines} 300 -170 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -100 0 0 {name=p1 lab=in}
 C {opin.sym} -150 -60 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -20 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -200 20 0 1 {name=p4 lab=vss}
+C {iopin.sym} -200 60 0 1 {name=p5 lab=low}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=M1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=M2 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 80 -60 0 0 {name=l1 sig_type=std_logic lab=in}
@@ -31,4 +33,4 @@ C {lab_pin.sym} 420 -60 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 420 30 0 1 {name=l14 sig_type=std_logic lab=out}
 C {lab_pin.sym} 420 60 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 90 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 90 0 1 {name=l16 sig_type=std_logic lab=low}
