@@ -1,5 +1,14 @@
 * fujord-antsw top assembly: three stacks, six drivers, estimated RF wiring
 
+* P-WELL DIODE MODEL
+* The kit's pw2dn card scales its series resistance to about 1 pOhm in
+* ngspice, which collapses the time step at every RF peak and leaves the body
+* levels with numerical noise. We use the kit's own noresistor variant
+* (signoff/antsw.toml includes it) with its capacitance tied to the corner's
+* p-well to deep n-well parameters, so it matches the combined card but for rs.
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult={sw_pw_dnw_cj/0.00038945}
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult={sw_func_pw_dnw_cj}
+
 .subckt antsw ant tx rx vdd vss tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias
 
 * DRIVERS
@@ -24,17 +33,17 @@ xsh rx_s sh_b shg shb vdd vss sh_b1 sh_b2 sh_b3 sh_dnw shunt_stack
 * diodes, so they sit here at each stack's drawn p-well and deep n-well areas
 * (layout/stacks.tcl). The simulated stack netlists leave out Magic's linear
 * well capacitance, so each well is counted once.
-xd_tx1 tx_b1 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=901.8 perim=120.96
-xd_tx2 tx_b2 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=901.8 perim=120.96
-xd_tx3 tx_b3 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=901.8 perim=120.96
+dwell_tx1 tx_b1 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
+dwell_tx2 tx_b2 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
+dwell_tx3 tx_b3 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
 xd_txw vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=3559.7 perim=305.2
-xd_rx1 rx_b1 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=528.6 perim=98.88
-xd_rx2 rx_b2 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=528.6 perim=98.88
-xd_rx3 rx_b3 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=528.6 perim=98.88
+dwell_rx1 rx_b1 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=528.6 pj=98.88
+dwell_rx2 rx_b2 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=528.6 pj=98.88
+dwell_rx3 rx_b3 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=528.6 pj=98.88
 xd_rxw vss rx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1916.2 perim=251.9
-xd_sh1 sh_b1 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=398.8 perim=91.2
-xd_sh2 sh_b2 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=398.8 perim=91.2
-xd_sh3 sh_b3 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=398.8 perim=91.2
+dwell_sh1 sh_b1 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
+dwell_sh2 sh_b2 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
+dwell_sh3 sh_b3 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
 xd_shw vss sh_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1500.5 perim=244.2
 
 * RF WIRING RESISTANCE
