@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before circuit work by reviewers who had only the
 specification and the plan, and a second review of the plan followed. Each
 row gives the failing case as found, its severity, what we changed, and the
-run that now covers it. Figures quoted here name their run; all of them are
-schematic figures until the stacks are drawn.
+run that now covers it. Figures quoted here name their run. Rows 1 to 11 quote
+schematic figures from before the stacks were drawn; rows 12 to 21 quote the
+extracted stacks unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +114,83 @@ schematic figures until the stacks are drawn.
      - tx, rx and chip benches, which all use the top assembly. The rx bench
        gave 1.289 dB at tt and 1.460 dB at slow with the wiring, and 1.193 dB
        and 1.364 dB in a copy with the wiring set to 1 mOhm.
+   * - 12
+     - Review after the first landing: the tx deck at tt gave IL from 0.728 to
+       0.767 dB, HD3 from -61.5 to -70.1 dBc and on_forward from 0.022 to
+       0.060 V as the window, step and reltol changed.
+     - risks hd3, the junction rows and model agreement
+     - tx and stress measure the last four periods of 108 (116 to 120 ns),
+       with 2 ps breakpoints inside the window and a 4 ps limit before it.
+       Most of the spread came from the kit's pw2dn card, whose series
+       resistance ngspice scales to about 1 pOhm, so the solver cut its step
+       at every RF peak. The top assembly now uses the kit's noresistor
+       variant of that card with the corner's capacitance parameters.
+     - ``make convergence`` (tx at tt on the extracted stacks): half the step,
+       reltol 1e-4 and a 236 to 240 ns window moved IL by at most 0.0002 dB,
+       HD3 by at most 0.04 dB and every junction figure by at most 1.7 mV.
+   * - 13
+     - At VSWR 3, fast, 1.98 V, an on-stack junction went 0.11 to 0.14 V
+       forward at steady state, with no row on it.
+     - breaks the junction requirement
+     - Rows stress_on_forward and stress_off_margin beside the tx rows, and
+       the low on-state bias of row 18. With the converged benches the
+       forward figure without that bias was 0.034 V at fast (schematic
+       stacks), so most of the 0.11 to 0.14 V was numerical.
+     - junctions_vswr, junctions_vswr_mismatch, stress_on_forward and
+       stress_off_margin on the extracted stacks at every corner.
+   * - 14
+     - The 40 nH inductor resonates the ANT capacitance near 730 MHz.
+     - costs 0.05 dB and 7 dB of return loss
+     - Not fixed yet. The inductor is to be chosen from the extracted ANT
+       capacitance together with the model, which needs the same network.
+     - the model bench and the return-loss figures, not built yet.
+   * - 15
+     - Power handling ends near 20 dBm, where the off RX stack's ANT-side
+       junction goes forward.
+     - blocks a truthful P0.1dB
+     - Not fixed yet. The transistor power sweep and the model's power limit
+       come with the model.
+     - the power sweep make target and p01db_stretch, not built yet.
+   * - 16
+     - In RX mode the off TX stack passes about 2% of the received power into
+       a 50 Ohm PA port.
+     - minor
+     - Stated in the README with the PA-port termination that the rx bench
+       assumes (50 Ohm). The topology has no TX shunt by design.
+     - the rx bench, whose TX port stays 50 Ohm.
+   * - 17
+     - A stack schematic holding the kit's well diodes cannot pass LVS.
+     - blocks the drawn stacks
+     - Bodies and deep n-well are stack ports; the diodes sit in the top
+       assembly at the drawn areas and perimeters, and the finger merge drops
+       Magic's well capacitors so each well is counted once.
+     - LVS of tx_stack, rx_stack and shunt_stack, and the junction rows.
+   * - 18
+     - The junction requirement had been held as 0.1 V forward, though a low
+       on-state level fits the budgets.
+     - restores a requirement
+     - The TX and shunt bias lines return to a regulated level of about
+       0.2 V (the lowbias leaf: divider reference, error amplifier, NMOS sink
+       and 10 pF on the line), within idd and settle.
+     - junctions, junctions_vswr and junctions_vswr_mismatch; idd and settle.
+   * - 19
+     - Converged RF benches might not fit CI's 30 minutes.
+     - risks CI time
+     - With the noresistor well diodes a converged tx run takes about 28 s of
+       CPU and a stress run (four phases) about a minute at tt, on the
+       extracted stacks with merged fingers.
+     - CI wall time and the README's table of bench CPU time.
+   * - 20
+     - The model's power limit had no source at each corner.
+     - blocks comp and model agreement
+     - Not fixed yet. The model bench is to find the limit in its own block
+       runs.
+     - p01db_stretch and the model bench, not built yet.
+   * - 21
+     - Work on extracted stacks had been asked for before the stacks were
+       drawn.
+     - order of the work
+     - The stacks were drawn and the junction rows closed on them first. The
+       inductor and the power sweep go with the model.
+     - the order of the work itself; rows 14, 15 and 20 stay open.
+

@@ -90,3 +90,26 @@ kit's model takes from nrd and nrs. The every-finger netlist read about 15%
 less on-resistance than the schematic. The finger merge (layout/merge_fingers.py)
 sets nrd and nrs to 0.29 um over the merged width, as the kit's symbol does, and
 the extracted and schematic stacks then agree within 0.03 Ohm at tt and slow.
+
+## Junction figures set by the p-well diode's series resistance
+
+The first steady-state tx bench (116 to 120 ns, 4 ps, 2 ps in the window) gave
+on_forward_v of 0.010 V, and 0.110 V with half the step, on the schematic
+stacks at tt. The kit's pw2dn card has rs = 900 Ohm per square metre, which
+ngspice divides by the area given in square microns, leaving about 1 pOhm in
+series with each diode. The solver then cut its step to femtoseconds at every
+RF peak (147,674 iterations for 3 ns against 2,043 without the resistance), and
+the body levels carried numerical noise. A tx run took about 10 minutes of CPU
+and one stress phase over 45. No solver option helped. The top assembly now
+uses the kit's sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor card,
+included from the kit, with its area and perimeter capacitance tied to the
+corner's sw_pw_dnw_cj so it matches the combined card except for rs. A tx run
+then takes 28 s, and `make convergence` moves every junction figure by under
+2 mV.
+
+## RX fault hidden by the drawn stack
+
+The planted RX fault relabelled a gate resistor in xschem/rx_stack.sch. Once
+the RX stack was drawn, the benches simulate its extraction, so the schematic
+slip no longer reached any bench. The fault now miswires the RX gate driver in
+the top assembly, which stays schematic, and the rx bench at tt gave 24.6 dB.
