@@ -70,8 +70,9 @@ extracted stacks unless they say otherwise.
      - The schematic carries the kit's pw2dn and ps2dn diodes at the
        estimated drawn areas and perimeters. Extraction is compared with them
        once the stacks are drawn.
-     - on_forward_v and hd3 on the schematic now; the extracted comparison is
-       pending with the layout.
+     - The drawn stacks: Magic gives about half the pw2dn capacitance and
+       about the ps2dn capacitance (README, Layout). The simulated netlists
+       keep the kit's diodes and drop Magic's well capacitors.
    * - 7
      - Every finger extracted and long transients would take about 7 CPU-hours
        in CI.

@@ -8,7 +8,11 @@ stack sits between its own two 30 pF MIM blocking capacitors, so its drains and
 sources carry a DC level of their own (DC-block biasing): an off stack has its
 drains and sources at VDD and its gate at ground, which holds V_GS at -VDD
 without a negative rail. Inverter-chain drivers set the gate and bias lines,
-and a break-before-make sequencer in SystemVerilog orders their edges.
+and a break-before-make sequencer in SystemVerilog orders their edges. The bias
+lines of the stacks that carry the TX swing return to a regulated level of
+about 0.2 V rather than ground, so that every junction of an on stack stays
+reverse-biased at full swing. The three stacks are drawn in Magic, and every
+bench simulates their extracted netlists.
 
 ```
    TX --|30p|-- TX series (3 nfet) --|30p|--+-- ANT --- L (Q 30, off-core) to ground
@@ -19,6 +23,7 @@ and a break-before-make sequencer in SystemVerilog orders their edges.
 
    tx_en rx_en sleep --> synchroniser --> sequencer (clk, rst_n) --> 6 drivers
    drivers --> gate lines (10 kOhm to each gate), bias lines (20 kOhm to each drain and source)
+   lowbias (about 0.2 V) --> pull-down of the TX and shunt bias drivers
 ```
 
 ## Results
@@ -87,6 +92,53 @@ The stress runs are at 1.98 V. Settling has its least margin with ff devices
 and high passives at -20 C (4.81 us against 5 us), because the end nodes'
 capacitance and the bias resistors are both at their high ends there.
 
+## Layout
+
+layout/stacks.tcl draws the three stacks in Magic from the kit's device
+generators (`make layout`). Each device is four rows of 5 um fingers in its own
+p-well inside the stack's deep n-well, with n-well strips between the p-wells,
+a body ring and taps. The RF path runs down the middle as met3 bars from n1 to
+n4, and each 30 pF capacitor is four MIM units of 61 um. The TX body bootstrap
+capacitors and the RX feed-forward capacitors sit beside the devices they
+serve. Each stack has its own configuration of kind analog
+(signoff/tx_stack.toml and the others), which requires zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match, and an
+on-resistance row from a small-signal bench of the stack alone.
+
+![The three stacks](doc/core.png)
+
+| Stack | Area (um^2) | Width x height (um) | R_on row, tt / slow / fast (Ohm) | Bound (Ohm) |
+|---|---|---|---|---|
+| tx_stack | 71,073 | 166.0 x 428.1 | 2.92 / 3.92 / 2.01 | 4.0 |
+| rx_stack | 48,681 | 129.3 x 376.5 | 5.84 / 7.82 / 4.03 | 8.0 |
+| shunt_stack | 48,681 | 129.3 x 376.5 | 8.97 / 12.0 / 6.20 | 15 |
+
+The bounds are the loss budget's slow-corner on-resistances (the shunt's from
+the isolation budget). The core of three stacks is 0.168 mm^2 against the
+plan's 0.1 mm^2. The R_on figures are from `signoff run` on each stack
+configuration, on the extracted netlist.
+
+The benches simulate Magic's extraction with its parallel fingers merged
+(layout/merge_fingers.py): w, as, ad, ps and pd are summed, nf stays at the
+finger count, and nrd and nrs are set as the kit's symbol sets them, because
+Magic extracts no diffusion resistance. A tx run at tt took 12.8 s on the
+merged netlist and 114 s on the every-finger one, at the benches' former
+13 ns window. The well diodes sit in the top assembly at the drawn areas and
+perimeters, and the merge drops Magic's linear well capacitors so each well is
+counted once. Magic's figures against the kit's diodes at the drawn sizes:
+
+| Stack | Magic, p-well to deep n-well (fF) | pw2dn (fF) | Magic, deep n-well to substrate (fF) | ps2dn (fF) |
+|---|---|---|---|---|
+| tx_stack | 112.5 | 165 to 266 | 454 | 385 to 417 |
+| rx_stack | 66.5 | 97 to 156 | 253 | 280 to 297 |
+| shunt_stack | 51 | 73 to 118 | 202 | 257 to 271 |
+
+Magic gives about half the p-well diode's capacitance and is close to the deep
+n-well diode. The dropped capacitors leave 87% of Magic's capacitance in the
+TX stack's netlist. The drain and source met3 columns couple 96 to 298 fF
+across each device, more than the schematic held, so TX-to-RX isolation fell
+from 50.4 dB on the schematic to about 44 dB on the extracted stacks.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -113,10 +165,28 @@ later. The shunt turns on with the change into TX and turns off 8 cycles after
 leaving TX, so it conducts before and after TX. Turning TX off while the PA
 still drives is outside the operating conditions.
 
-The junctions of an on stack sit at zero DC bias, because its drains, sources
-and body are all at ground. Body bootstrap capacitors keep them within 0.1 V of
-forward bias at full swing (row on_forward); the junctions of an off stack stay
-reverse-biased (row off_margin).
+The bodies of every stack return to ground through 10 kOhm. An on TX or shunt
+stack has its drains and sources at the low bias level of about 0.2 V (0.21 V
+at tt, 0.18 V at slow, 0.23 V at fast), so its junctions start with that much
+reverse bias, and the TX stack's 3 pF body bootstrap capacitors keep the
+bodies following the swing. The RX series stack sits at 0 V when on, because
+it only carries received signals. An off stack has its drains and sources at
+VDD. The rows junctions, junctions_vswr and junctions_vswr_mismatch hold the
+least reverse bias of every junction (drain and source to p-well, p-well to
+deep n-well, deep n-well to substrate) over the RF cycle at 0 V or more.
+
+The low bias (xschem/lowbias.sch) is a divider reference under an lvt PMOS
+diode, a PMOS-input error amplifier and an NMOS sink that takes the end nodes'
+charge at each mode change, Miller compensated, with 10 pF on the line to hold
+it at RF. It draws about 2.8 uA. Its loop is shown stable by the lowbias_loop
+bench (phase margin at rest in TX, isolate and RX) and its start-up by the
+lowbias_startup bench (a 10 us supply ramp).
+
+In RX mode the off TX stack gives about 16 dB of ANT-to-TX isolation at
+900 MHz, so about 2% of the received power, near 0.1 dB of RX loss, goes into
+the PA port. The rx bench terminates TX in 50 Ohm, which is the PA port's
+impedance that the RX loss figures assume. The topology has no TX shunt, as in
+Integrated Antenna Switch for NB-IoT, section 5.3.
 
 ## Loss budget
 
@@ -132,18 +202,20 @@ metal and via resistance of the RF path.
 | blocking capacitors, series reactance and bottom plates | 0.15 | 0.15 |
 | matching inductor, Q 30 | 0.10 | 0.10 |
 | gate, body, bias and well resistors at full swing | 0.23 | 0.20 |
-| RF wiring, estimated 1.1 Ohm a path | 0.10 | 0.10 |
-| total | 1.04 | 1.14 |
+| RF wiring, 0.38 Ohm a path from the drawn straps | 0.03 | 0.03 |
+| total | 0.97 | 1.07 |
 
 The tx bench measures less than this sum (see Results), because the plan's
-lines were bounds taken one at a time. The wiring line is an estimate
-(0.55 Ohm at each stack end in spice/antsw.spice) until it is recalculated
-from the drawn straps.
+lines were bounds taken one at a time. The wiring line was budgeted at
+1.1 Ohm a path before the stacks were drawn. spice/antsw.spice now carries
+0.17 to 0.20 Ohm at each stack end, computed from the drawn met4 straps and
+via3 arrays by sheet and via resistance, plus 0.1 Ohm for the undrawn joins of
+the assembly, because extraction is capacitance only.
 
 ## Set-up and use
 
-Required tools: ngspice 45 with d_cosim and ivlng, xschem, Icarus Verilog,
-Yosys with read_slang, Python 3 with numpy and pytest, and `signoff`, the
+Required tools: ngspice 45 with d_cosim and ivlng, xschem, Magic, Netgen,
+KLayout, Icarus Verilog, Yosys with read_slang, Python 3 with numpy and pytest, and `signoff`, the
 project's sign-off command, with the SKY130 PDK under PDK_ROOT. Only a run
 whose last line is SIGNOFF PASS is signed off. Open items stand in
 signoff/pending and are printed by every check, so a run with open items ends
@@ -164,18 +236,21 @@ CI (.ci/run) took 348 s and 685 s in two runs on 8 cores from a clean clone. Mos
 
 | Path | Content |
 |---|---|
-| xschem/ | leaf schematics: tx_stack, rx_stack, shunt_stack, driver |
-| spice/antsw.spice | top assembly of stacks, drivers and estimated RF wiring |
+| xschem/ | leaf schematics: tx_stack, rx_stack, shunt_stack, driver, lowbias |
+| layout/ | Magic Tcl script of the three stacks, the finger merge of their extraction, the core picture |
+| spice/antsw.spice | top assembly of stacks, drivers, low bias, well diodes and RF wiring resistance |
 | rtl/antsw_seq.sv | sequencer |
 | tb/ | sequencer testbench and its run script |
 | synth/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, and its SPICE writer |
-| benches/ | ngspice benches tx, rx, stress, chip, idle, the d_cosim view of the sequencer, and the RF measurement |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests of the RF measurement, planted faults |
+| benches/ | ngspice benches tx, rx, stress, chip, idle, lowbias_loop, lowbias_startup, the stacks' on-resistance, the d_cosim view of the sequencer, the RF measurement and the convergence run |
+| signoff/ | sign-off configurations (antsw and one for each drawn stack), locked limits and the pending list |
+| tests/ | unit tests of the RF measurement and the finger merge, planted faults |
 | doc/ | design review table and failure notes |
 
 ## Open items
 
-The model, the OpenROAD flow of the sequencer, the drawn stacks and their
-extracted netlists and the datasheet are not built yet.
-Every one is a row of signoff/pending with its reason.
+The real-number model with its agreement row, comp bench and load-pull
+sweeps, the OpenROAD flow of the sequencer, the transistor power sweep, the
+matching inductor's choice from the extracted ANT capacitance, the second
+circuit fault and the datasheet are not built yet. Each is a row of
+signoff/pending with its reason.

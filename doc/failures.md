@@ -113,3 +113,28 @@ The planted RX fault relabelled a gate resistor in xschem/rx_stack.sch. Once
 the RX stack was drawn, the benches simulate its extraction, so the schematic
 slip no longer reached any bench. The fault now miswires the RX gate driver in
 the top assembly, which stays schematic, and the rx bench at tt gave 24.6 dB.
+
+## Low bias level: three attempts
+
+The TX series and shunt stacks needed their drains and sources held above
+their bodies in TX mode. The figures below are from exploration decks on the
+schematic stacks, before the noresistor well diodes.
+
+- Attempt 1 was a divider reference, a PMOS-input error amplifier and an NMOS
+  sink, with a 20 kOhm and 16 pF network on the line and no capacitor directly
+  on it. Settling and phase margin (79 to 87 degrees) were fine, but at full TX
+  drive about 0.3 mA of RF through the TX bias resistors met the 20 kOhm and
+  the line swung from -0.40 to +0.79 V, forward-biasing the sink's and the
+  drivers' junctions. A plain pfet_01v8 diode in the reference also gave only
+  0.12 V. We put 10 pF directly on the line and moved to an lvt diode.
+- Attempt 2 kept the 10 pF and tried three compensations. A low-gain fast
+  amplifier let the line drift with load (0.176 to 0.159 V) and TX nodes
+  settled at 4.50 us at slow. Lag compensation lost its phase margin at 50 uA.
+  Miller compensation of 0.8 pF with 0.8 uA of keep-alive current let the line
+  undershoot to 0.191 V and recover only at the keep-alive current over about
+  270 pF of bias nodes, so TX and shunt nodes settled 4.65 us after the bias
+  edge at tt.
+- Attempt 3, the design now in xschem/lowbias.sch, uses 0.4 pF of Miller
+  compensation and 1.7 uA of keep-alive current. The chip bench gave settle of
+  3.73, 4.56 and 2.95 us at tt, slow and fast, and the idle bench 9.02 uA at
+  tt, all on the schematic stacks.
