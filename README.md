@@ -28,69 +28,113 @@ bench simulates their extracted netlists.
 
 ## Results
 
-Figures from one `signoff run signoff/antsw.toml` (its spec/values.csv), on
-schematic netlists of the stacks and drivers with estimated wire loads, because
-no stack is drawn yet. The sequencer runs as RTL through d_cosim in the chip
-bench and as the kit's extracted cells in the idle bench. Corners are tt
-(1.8 V, 27 C), slow (ss, 1.62 V, 85 C, res and cap high) and fast (ff, 1.98 V,
--20 C, res and cap low); the stress rows run at 1.98 V at each corner, and
-stress_vds_mismatch is the worst of five fixed-seed mismatch samples at tt.
-Each cell is the worst figure of its corner. The specification holds the loss,
-isolation and harmonic rows on extracted stacks, so those rows stay open until
-the stacks are drawn.
+Figures from the last clean-clone CI run (`signoff run signoff/antsw.toml`, its
+spec/values.csv). The stacks are their extracted layouts with merged fingers,
+while the drivers and the low bias are schematic, as the specification has it
+for the loss, isolation and harmonic rows. signoff therefore reports every row
+as met on the schematic, because it names a run by its least extracted cell.
+The sequencer runs as RTL through d_cosim in the chip bench and as the kit's
+extracted cells in the idle bench. Corners are tt (1.8 V, 27 C), slow (ss,
+1.62 V, 85 C, res and cap high) and fast (ff, 1.98 V, -20 C, res and cap low).
+The stress rows run at 1.98 V at each corner, and the mismatch rows give the
+range of five fixed-seed samples at tt. The RF transients measure 116 to
+120 ns after the operating point, at the steady state recorded under
+Convergence below.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| tx_il | tx.il_db | at most 1.4 dB | 0.728 | 0.811 | 0.676 |
-| rx_il | rx.il_db | at most 1.8 dB | 1.29 | 1.46 | 1.15 |
-| isolation | tx.iso_db | at least 25 dB | 51.4 | 50.3 | 52.2 |
-| hd3 | tx.hd3_dbc | at most -40 dBc | -68.5 | -64.7 | -73.7 |
-| stress_vds | stress.vds_v | at most 1.4 V | 1.01 | 0.991 | 1.03 |
-| stress_gate | stress.vgate_v | at most 2.6 V | 2.5 | 2.51 | 2.5 |
-| stress_vds_mismatch | stress.vds_v | at most 1.4 V | 1.02 |  |  |
-| settle | chip.settle_us | at most 5 us | 3.81 | 4.66 | 3.02 |
-| no_overlap | chip.dead_ns | at least 0 ns | 285.7 | 284.7 | 287.1 |
-| idd | idle.idd_ua | at most 10 uA | 6.21 |  |  |
-| function_tt | chip.tx_il_db | at most 1.4 dB | 0.733 |  |  |
-| function | chip.tx_il_db | at most 1.4 dB | 0.733 | 0.801 | 0.688 |
-| model_agreement | model.il_error_db | at most 0.2 dB | not built |  |  |
-| sequencer_bench | seq.failures | at most 0 | 0 |  |  |
-| sequencer_reset | seq.unknowns | at most 0 | 0 |  |  |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | not built |  |  |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | not built |  |  |
-| flow_routed | flow.violations | at most 0 | not built |  |  |
-| tx_il_stretch | tx.il_db | at most 1 dB (stretch) | 0.728 | 0.811 | 0.676 |
-| p01db_stretch | comp.p01db_dbm | at least 20 dBm (stretch) | not built |  |  |
-| shunt_lead | chip.shunt_ns | at least 0 ns | 286.1 | 285.1 | 286.8 |
-| off_margin | tx.off_margin_v | at least 0 V | 1.12 | 1.01 | 1.33 |
-| on_forward | tx.on_forward_v | at most 0.1 V | 0.0221 | 0.0306 | 0.0421 |
+| tx_il | tx.il_db | at most 1.4 dB | 0.729 | 0.820 | 0.674 |
+| rx_il | rx.il_db | at most 1.8 dB | 1.296 | 1.464 | 1.159 |
+| isolation | tx.iso_db | at least 25 dB | 44.3 | 43.2 | 44.8 |
+| hd3 | tx.hd3_dbc | at most -40 dBc | -71.0 | -66.1 | -76.2 |
+| stress_vds | stress.vds_v | at most 1.4 V | 0.943 | 0.944 | 0.943 |
+| stress_gate | stress.vgate_v | at most 2.6 V | 2.474 | 2.459 | 2.489 |
+| stress_vds_mismatch | stress.vds_v | at most 1.4 V | 0.943 to 0.944 | | |
+| junctions | tx.junction_margin_v | at least 0 V | 0.164 | 0.131 | 0.198 |
+| junctions_vswr | stress.junction_margin_v | at least 0 V | 0.189 | 0.188 | 0.195 |
+| junctions_vswr_mismatch | stress.junction_margin_v | at least 0 V | 0.189 to 0.193 | | |
+| settle | chip.settle_us | at most 5 us | 3.93 | 4.77 | 3.12 |
+| no_overlap | chip.dead_ns | at least 0 ns | 291.9 | 291.4 | 293.5 |
+| idd | idle.idd_ua | at most 10 uA | 9.02 | | |
+| function_tt | chip.tx_il_db | at most 1.4 dB | 0.731 | | |
+| function | chip.tx_il_db | at most 1.4 dB | 0.731 | 0.820 | 0.675 |
+| model_agreement | model.il_error_db | at most 0.2 dB | not built | | |
+| sequencer_bench | seq.failures | at most 0 | 0 | | |
+| sequencer_reset | seq.unknowns | at most 0 | 0 | | |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | not built | | |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | not built | | |
+| flow_routed | flow.violations | at most 0 | not built | | |
+| tx_il_stretch | tx.il_db | at most 1 dB (stretch) | 0.729 | 0.820 | 0.674 |
+| p01db_stretch | comp.p01db_dbm | at least 20 dBm (stretch) | not built | | |
+| shunt_lead | chip.shunt_ns | at least 0 ns | 291.7 | 291.8 | 293.1 |
+| off_margin | tx.off_margin_v | at least 0 V | 1.164 | 1.013 | 1.312 |
+| on_forward | tx.on_forward_v | at most 0.1 V | -0.164 | -0.131 | -0.198 |
+| stress_off_margin | stress.off_margin_v | at least 0 V | 1.025 | 1.057 | 0.983 |
+| stress_on_forward | stress.on_forward_v | at most 0.1 V | -0.189 | -0.188 | -0.195 |
+| lowbias_stability | lowbias_loop.pm_deg | at least 45 deg | 63.1 | 52.3 | 72.2 |
+| lowbias_startup | lowbias_startup.startup_us | at most 50 us | 15.4 | 18.7 | 12.7 |
 
-The idle bench runs at tt in sign-off, because the specification holds static
-current at the typical corner only. Run once outside CI with
-`signoff sim signoff/antsw.toml idle --corner slow` and `--corner fast`, it gave
-5.02 uA at slow and 7.55 uA at fast.
+A negative on_forward_v means that every junction of the on stacks is
+reverse-biased by that much. The chip bench measures its loss in 12-period
+bursts inside a 43 us run. Its TX loss at tt (0.7305 dB) is within 0.0011 dB
+of the tx bench's steady state and its RX loss (1.2962 dB) within 0.0003 dB of
+the rx bench's small-signal figure, so the short bursts stand for the steady
+state there. Each stack's own configuration adds the R_on rows under Layout.
+The idle bench runs at tt only, because the specification holds static current
+at the typical corner.
+
+## Convergence
+
+`make convergence` reruns tx at tt with half the step, a tenfold tighter reltol
+and a window 120 ns later. On the extracted stacks it moved IL by at most
+0.0002 dB, HD3 by at most 0.04 dB and every junction figure by at most 1.7 mV
+(the table is in doc/failures.md). Most of the spread seen before came from the
+kit's pw2dn card, whose series resistance ngspice scales to about 1 pOhm. The
+top assembly therefore uses the kit's noresistor variant of that card, with
+the corner's capacitance parameters.
+
+## Bench run times
+
+Wall time of one run of each bench in the last CI run on 8 cores, from its deck
+to the last line of its log. Each run is one ngspice thread, so this is about
+its CPU time.
+
+| Bench | One run (s) | Runs in CI |
+|---|---|---|
+| tx | 12 to 14 | 3 |
+| rx | 1 | 3, and 3 more for the RX fault |
+| stress (four phases) | 46 to 51 | 3, and 5 mismatch samples |
+| chip | 46 to 48 | 3 |
+| idle | 311 | 1 |
+| lowbias_loop, lowbias_startup | 1 | 3 each |
+| stack_ron (each stack) | about 1 | 3 each |
+
+The whole CI (.ci/run) took 473 s from a clean clone. The idle bench, which
+simulates the sequencer's cells as transistors at 26 MHz for 18 us, is still
+the longest run.
 
 ## Crossing runs
 
 The shortest benches were run once outside CI at crossings of the
-specification's ranges, on the same schematic netlists: slow devices cold
-(`--corner slow --at temp=-20`), fast devices hot at low supply
-(`--corner fast --at temp=85 --at vdd=1.62`), and passives against transistors
-(ss devices at 1.62 V and 85 C with res and cap low, ff devices at 1.98 V and
--20 C with res and cap high, from a configuration with these two corners that
-is not committed). Every row held. The chip runs here predate the RF window in
-isolate, which moved the chip figures by under 0.01 dB and 1 ns at tt.
+specification's ranges, on the extracted stacks, from a configuration that adds
+four corners to signoff/antsw.toml and is not committed: slow devices cold (ss,
+1.62 V, -20 C, res and cap high), fast devices hot at low supply (ff, 1.62 V,
+85 C, res and cap low), and passives against transistors (ss devices at 1.62 V
+and 85 C with res and cap low, ff devices at 1.98 V and -20 C with res and cap
+high). Each was `signoff sim` of tx, rx, stress and chip at that corner, stress
+at 1.98 V. Every row held.
 
-| Crossing | tx il_db | rx il_db | stress vds_v | stress vgate_v | chip settle_us | chip tx_il_db |
-|---|---|---|---|---|---|---|
-| slow, -20 C | 0.735 | 1.33 | 1.00 | 2.50 | 4.47 | 0.734 |
-| fast, 85 C, 1.62 V | 0.825 | 1.44 | 1.01 | 2.50 | 3.08 | 0.839 |
-| ss, res and cap low | 0.856 | 1.48 | 1.09 | 2.53 | 2.94 | 0.872 |
-| ff, res and cap high | 0.620 | 1.12 | 0.994 | 2.50 | 4.81 | 0.618 |
+| Crossing | tx il_db | tx junction_margin_v | rx il_db | stress vds_v | stress vgate_v | stress junction_margin_v | chip settle_us | chip tx_il_db |
+|---|---|---|---|---|---|---|---|---|
+| ss, -20 C | 0.734 | 0.110 | 1.334 | 0.944 | 2.462 | 0.165 | 4.59 | 0.734 |
+| ff, 85 C, 1.62 V | 0.870 | 0.157 | 1.448 | 0.936 | 2.483 | 0.211 | 3.18 | 0.871 |
+| ss, res and cap low | 0.916 | 0.123 | 1.508 | 0.984 | 2.518 | 0.179 | 3.05 | 0.915 |
+| ff, res and cap high | 0.580 | 0.204 | 1.110 | 0.924 | 2.470 | 0.202 | 4.91 | 0.581 |
 
-The stress runs are at 1.98 V. Settling has its least margin with ff devices
-and high passives at -20 C (4.81 us against 5 us), because the end nodes'
-capacitance and the bias resistors are both at their high ends there.
+Settling has its least margin with ff devices and high passives at -20 C
+(4.91 us against 5 us), because the end nodes' capacitance and the bias
+resistors are both at their high ends there. The least junction margin is with
+ss devices at -20 C (0.110 V), where the low bias level is lowest.
 
 ## Layout
 
@@ -230,7 +274,7 @@ configuration (the command CI runs):
 
     make check
 
-CI (.ci/run) took 348 s and 685 s in two runs on 8 cores from a clean clone. Most of it is the idle bench, which simulates the sequencer's cells as transistors at 26 MHz for 18 us.
+CI (.ci/run) took 473 s on 8 cores from a clean clone (see Bench run times).
 
 ## Sources
 

@@ -138,3 +138,26 @@ schematic stacks, before the noresistor well diodes.
   compensation and 1.7 uA of keep-alive current. The chip bench gave settle of
   3.73, 4.56 and 2.95 us at tt, slow and fast, and the idle bench 9.02 uA at
   tt, all on the schematic stacks.
+
+## Convergence of the RF benches
+
+`make convergence` reruns the tx bench at tt with half the step, a tenfold
+tighter reltol and a window 120 ns later, and prints each figure beside the
+bench's own. The run recorded here is on the extracted stacks with merged
+fingers, the noresistor well diodes and the low bias, and took 58 s of wall
+time on four cores.
+
+| Run | IL (dB) | HD3 (dBc) | Isolation (dB) | off_margin_v | junction_margin_v | CPU (s) |
+|---|---|---|---|---|---|---|
+| bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-3 | 0.7294 | -70.98 | 44.272 | 1.1643 | 0.16433 | 28 |
+| half step: 2 ps, 1 ps in the window | 0.7294 | -70.97 | 44.272 | 1.1641 | 0.16430 | 38 |
+| reltol 1e-4 | 0.7294 | -71.02 | 44.272 | 1.1660 | 0.16437 | 25 |
+| late window: 236 to 240 ns | 0.7296 | -70.96 | 44.272 | 1.1641 | 0.16406 | 33 |
+
+Every shift is within the bounds we hold (IL 0.01 dB, HD3 3 dB, junction
+figures 5 mV). The same target on the schematic stacks with the kit's pw2dn
+card had moved on_forward_v by 0.100 V with half the step, which is the
+failure noted above. The stress bench uses the same window, step and
+breakpoints for each phase. The chip bench keeps its 12-period bursts, because
+its TX loss at tt agreed with the tx bench's steady state within 0.002 dB on
+the schematic stacks; the extracted figures are compared in the README.
