@@ -75,5 +75,5 @@ table: netlists
 # CONVERGENCE
 # tx at tt beside its reruns with half the step, reltol 1e-4 and a later window
 .PHONY: convergence
-convergence: netlists
+convergence: netlists layout merged seq-cosim
 	$(PYTHON) benches/convergence.py --corner tt
