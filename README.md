@@ -151,6 +151,8 @@ on-resistance row from a small-signal bench of the stack alone.
 
 ![The three stacks](doc/core.png)
 
+doc/core.png is generated from the drawn GDS by `make core-png` (layout/core_png.py).
+
 | Stack | Area (um^2) | Width x height (um) | R_on row, tt / slow / fast (Ohm) | Bound (Ohm) |
 |---|---|---|---|---|
 | tx_stack | 71,073 | 166.0 x 428.1 | 2.92 / 3.92 / 2.01 | 4.0 |
