@@ -224,7 +224,7 @@ deep n-well, deep n-well to substrate) over the RF cycle at 0 V or more.
 The low bias (xschem/lowbias.sch) is a divider reference under an lvt PMOS
 diode, a PMOS-input error amplifier and an NMOS sink that takes the end nodes'
 charge at each mode change, Miller compensated, with 10 pF on the line to hold
-it at RF. It draws about 2.8 uA. Its loop is shown stable by the lowbias_loop
+it at RF. The idle bench at tt gave 6.21 uA before it and 9.02 uA with it. Its loop is shown stable by the lowbias_loop
 bench (phase margin at rest in TX, isolate and RX) and its start-up by the
 lowbias_startup bench (a 10 us supply ramp).
 
