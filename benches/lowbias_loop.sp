@@ -16,14 +16,8 @@ rtx tx_a 0 50
 rant ant_t 0 50
 rrx rx_s 0 50
 rsh sh_b 0 0.18
-dwell_tx1 tx_b1 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
-dwell_tx2 tx_b2 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
-dwell_tx3 tx_b3 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
-xd_txw 0 tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=3559.7 perim=305.2
-dwell_sh1 sh_b1 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
-dwell_sh2 sh_b2 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
-dwell_sh3 sh_b3 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
-xd_shw 0 sh_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1500.5 perim=244.2
+xwell_tx tx_b1 tx_b2 tx_b3 tx_dnw 0 tx_wells
+xwell_sh sh_b1 sh_b2 sh_b3 sh_dnw 0 sh_wells
 .ends load_case
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-* fujord-antsw top assembly: three stacks, six drivers, estimated RF wiring
+* fujord-antsw top assembly: three stacks, six drivers, low bias, well diodes, RF wiring
 
 * P-WELL DIODE MODEL
 * The kit's pw2dn card scales its series resistance to about 1 pOhm in
@@ -29,22 +29,9 @@ xrx ant_r rx_a rxg rxb vdd vss rx_b1 rx_b2 rx_b3 rx_dnw rx_stack
 xsh rx_s sh_b shg shb vdd vss sh_b1 sh_b2 sh_b3 sh_dnw shunt_stack
 
 * WELL DIODES
-* The device model has no well junctions and LVS has no device for these
-* diodes, so they sit here at each stack's drawn p-well and deep n-well areas
-* (layout/stacks.tcl). The simulated stack netlists leave out Magic's linear
-* well capacitance, so each well is counted once.
-dwell_tx1 tx_b1 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
-dwell_tx2 tx_b2 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
-dwell_tx3 tx_b3 tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
-xd_txw vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=3559.7 perim=305.2
-dwell_rx1 rx_b1 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=528.6 pj=98.88
-dwell_rx2 rx_b2 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=528.6 pj=98.88
-dwell_rx3 rx_b3 rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=528.6 pj=98.88
-xd_rxw vss rx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1916.2 perim=251.9
-dwell_sh1 sh_b1 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
-dwell_sh2 sh_b2 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
-dwell_sh3 sh_b3 sh_dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
-xd_shw vss sh_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1500.5 perim=244.2
+xwell_tx tx_b1 tx_b2 tx_b3 tx_dnw vss tx_wells
+xwell_rx rx_b1 rx_b2 rx_b3 rx_dnw vss rx_wells
+xwell_sh sh_b1 sh_b2 sh_b3 sh_dnw vss sh_wells
 
 * RF WIRING RESISTANCE
 * Extraction is capacitance only, so the strap resistance of each stack end is
@@ -61,3 +48,30 @@ rw_sh_a rx rx_s 0.20
 rw_sh_b sh_b vss 0.18
 
 .ends antsw
+
+* WELL DIODES
+* The device model has no well junctions and LVS has no device for these
+* diodes, so they sit here at each stack's drawn p-well and deep n-well areas
+* (layout/stacks.tcl). The simulated stack netlists leave out Magic's linear
+* well capacitance, so each well is counted once.
+
+.subckt tx_wells b1 b2 b3 dnw vss
+d1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
+d2 b2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
+d3 b3 dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=901.8 pj=120.96
+xdw vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=3559.7 perim=305.2
+.ends tx_wells
+
+.subckt rx_wells b1 b2 b3 dnw vss
+d1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=528.6 pj=98.88
+d2 b2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=528.6 pj=98.88
+d3 b3 dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=528.6 pj=98.88
+xdw vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1916.2 perim=251.9
+.ends rx_wells
+
+.subckt sh_wells b1 b2 b3 dnw vss
+d1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
+d2 b2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
+d3 b3 dnw sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=398.8 pj=91.2
+xdw vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1500.5 perim=244.2
+.ends sh_wells
