@@ -101,15 +101,15 @@ its CPU time.
 
 | Bench | One run (s) | Runs in CI |
 |---|---|---|
-| tx | 12 to 14 | 3 |
+| tx | 10 to 11 | 3 |
 | rx | 1 | 3, and 3 more for the RX fault |
-| stress (four phases) | 46 to 51 | 3, and 5 mismatch samples |
-| chip | 46 to 48 | 3 |
-| idle | 311 | 1 |
+| stress (four phases) | 43 to 48 | 3, and 5 mismatch samples |
+| chip | 40 to 41 | 3 |
+| idle | 390 | 1 |
 | lowbias_loop, lowbias_startup | 1 | 3 each |
 | stack_ron (each stack) | about 1 | 3 each |
 
-The whole CI (.ci/run) took 473 s from a clean clone. The idle bench, which
+The whole CI (.ci/run) took 561 s from a clean clone. The idle bench, which
 simulates the sequencer's cells as transistors at 26 MHz for 18 us, is still
 the longest run.
 
@@ -276,7 +276,7 @@ configuration (the command CI runs):
 
     make check
 
-CI (.ci/run) took 473 s on 8 cores from a clean clone (see Bench run times).
+CI (.ci/run) took 561 s on 8 cores from a clean clone (see Bench run times).
 
 ## Sources
 
