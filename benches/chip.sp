@@ -1,8 +1,9 @@
 * chip: switch, drivers and sequencer RTL through every mode change
 
 .include spice/antsw.spice
+.include spice/match.spice
 .include benches/seq_cosim.inc
-.param lant=40n pavail=15.4 prx=-10
+.param pavail=15.4 prx=-10
 .param vpeak={sqrt(8*50*1e-3*pow(10, pavail/10))}
 .param vrx={sqrt(8*50*1e-3*pow(10, prx/10))}
 
@@ -44,8 +45,7 @@ vant2 ant_s2 ant_s1 sin(0 {-vrx} 900meg {rxwin + 12*period})
 vant3 ant_s3 ant_s2 sin(0 {vrx} 900meg {isowin})
 vant4 ant_s ant_s3 sin(0 {-vrx} 900meg {isowin + 12*period})
 rant ant_s ant 50
-lant ant lant_r {lant}
-rlant lant_r 0 {2*3.14159265*0.9e9*lant/30}
+xmatch ant 0 match_inductor
 rrx rx 0 50
 
 * Breakpoints every 2 ps through each burst, the step of the tx bench's

@@ -1,6 +1,7 @@
 * idle: static supply current in sleep, TX and RX with the clock running
 
 .include spice/antsw.spice
+.include spice/match.spice
 .include build/seq/antsw_seq_cells.spice
 
 vdd vdd 0 {vdd}
@@ -29,8 +30,7 @@ xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
 * PORTS
 rtx tx 0 50
 rant ant 0 50
-lant ant lant_r 40n
-rlant lant_r 0 7.5
+xmatch ant 0 match_inductor
 rrx rx 0 50
 
 .save i(vdd) v(vdd) v(tx_gate) v(rx_gate) v(sh_gate) v(tx_bias) v(rx_bias) v(sh_bias)

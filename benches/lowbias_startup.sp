@@ -1,6 +1,7 @@
 * lowbias_startup: low bias level after a supply ramp, switch held in isolate
 
 .include spice/antsw.spice
+.include spice/match.spice
 .param ramp=10u
 
 * The supply rises from 0 in 10 us; the sequencer's outputs follow it in
@@ -15,8 +16,7 @@ eshb sh_bias 0 vdd 0 0
 
 rtx tx 0 50
 rant ant 0 50
-lant ant lant_r 40n
-rlant lant_r 0 7.5
+xmatch ant 0 match_inductor
 rrx rx 0 50
 
 xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw

@@ -1,7 +1,7 @@
 * rx: RX mode insertion loss at 900 MHz, small signal
 
 .include spice/antsw.spice
-.param lant=40n
+.include spice/match.spice
 
 * SUPPLY AND MODE
 vdd vdd 0 {vdd}
@@ -17,8 +17,7 @@ vs src 0 dc 0 ac 1
 rs src ant 50
 rtx tx 0 50
 rrx rx 0 50
-lant ant lant_r {lant}
-rlant lant_r 0 {2*3.14159265*0.9e9*lant/30}
+xmatch ant 0 match_inductor
 
 xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
 

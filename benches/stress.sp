@@ -1,7 +1,8 @@
 * stress: TX mode at full drive into VSWR 3, four load phases
 
 .include spice/antsw.spice
-.param lant=40n pavail=15.4
+.include spice/match.spice
+.param pavail=15.4
 .param vpeak={sqrt(8*50*1e-3*pow(10, pavail/10))}
 
 * LOAD
@@ -31,8 +32,7 @@ rs src tx 50
 rload ant load_l {rload}
 lload load_l load_c {lload}
 cload load_c 0 {cload}
-lant ant lant_r {lant}
-rlant lant_r 0 {2*3.14159265*0.9e9*lant/30}
+xmatch ant 0 match_inductor
 rrx rx 0 50
 
 xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw

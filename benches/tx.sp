@@ -1,7 +1,8 @@
 * tx: TX mode at 14 dBm delivered, 900 MHz transient
 
 .include spice/antsw.spice
-.param lant=40n pavail=15.4
+.include spice/match.spice
+.param pavail=15.4
 .param vpeak={sqrt(8*50*1e-3*pow(10, pavail/10))}
 
 * STEADY STATE
@@ -25,8 +26,7 @@ vshb sh_bias 0 0
 vs src 0 dc 0 sin(0 {vpeak} 900meg)
 rs src tx 50
 rant ant 0 50
-lant ant lant_r {lant}
-rlant lant_r 0 {2*3.14159265*0.9e9*lant/30}
+xmatch ant 0 match_inductor
 rrx rx 0 50
 
 xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
