@@ -26,8 +26,11 @@ STACKS := tx_stack rx_stack shunt_stack
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(STACKS:%=build/layout/%.gds)
 
+# Magic loads a cell from disk before drawing it, so a stale unit of an earlier
+# build would stay under the new geometry. Each run starts without them.
 build/layout/%.gds: layout/stacks.tcl
 	mkdir -p build/layout
+	rm -f build/layout/$*.mag build/layout/$*_*.mag
 	STACK=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/stacks.tcl > build/layout/$*.log 2>&1
 	test -s $@
 

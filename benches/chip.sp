@@ -185,5 +185,10 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata chip.txt v(ant) v(rx)
+
+* RECORD OF THE MODE CHANGES
+* on the tran line's 2 ns grid, for the datasheet's plot
+linearize v(tx_gate) v(rx_gate) v(sh_gate) v(xdut.xtx.g1) v(xdut.xtx.n1) v(xdut.xrx.g1) v(xdut.xrx.n1) v(xdut.xsh.g1) v(xdut.xsh.n1)
+wrdata chip_mode.txt v(tx_gate) v(rx_gate) v(sh_gate) v(xdut.xtx.g1) v(xdut.xtx.n1) v(xdut.xrx.g1) v(xdut.xrx.n1) v(xdut.xsh.g1) v(xdut.xsh.n1)
 .endc
 .end

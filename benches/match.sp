@@ -55,6 +55,14 @@ echo "rl_tx_db = $&rl_tx"
 let tx_il = -db(2 * v(ant))
 echo "tx_il_ss_db = $&tx_il"
 
+* RECORD, TX MODE
+ac lin 61 0.6e9 1.2e9
+let tx_loss_db = -db(2 * v(ant))
+let tx_iso_db = -db(2 * v(rx))
+set wr_singlescale
+set wr_vecnames
+wrdata freq_tx.txt tx_loss_db tx_iso_db
+
 * RETURN LOSS, RX MODE
 alter @etxg[gain] = 0
 alter @etxb[gain] = 1
@@ -74,5 +82,11 @@ let rl_ant_rx = -db(2 * v(ant) - 1)
 echo "rl_ant_rx_db = $&rl_ant_rx"
 let rx_il = -db(2 * v(rx))
 echo "rx_il_ss_db = $&rx_il"
+
+* RECORD, RX MODE
+ac lin 61 0.6e9 1.2e9
+let rx_loss_db = -db(2 * v(rx))
+let rx_leak_db = -db(2 * v(tx))
+wrdata freq_rx.txt rx_loss_db rx_leak_db
 .endc
 .end

@@ -142,9 +142,13 @@ extracted stacks unless they say otherwise.
    * - 14
      - The 40 nH inductor resonates the ANT capacitance near 730 MHz.
      - costs 0.05 dB and 7 dB of return loss
-     - Not fixed yet. The inductor is to be chosen from the extracted ANT
-       capacitance together with the model, which needs the same network.
-     - the model bench and the return-loss figures, not built yet.
+     - The match bench reads 1.92 pF at ANT in TX mode at tt on the extracted
+       stacks, which resonates with 16.3 nH at 900 MHz. We took 16 nH with a Q
+       of 30, one value in spice/match.spice that every bench and the model
+       read. At tt the small-signal TX loss went from 0.724 dB (40 nH) to
+       0.652 dB, and the TX return loss from 14.7 dB to 24.7 dB.
+     - the match bench at every corner (return loss at TX, RX and ANT),
+       tx_il and rx_il.
    * - 15
      - Power handling ends near 20 dBm, where the off RX stack's ANT-side
        junction goes forward.

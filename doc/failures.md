@@ -161,3 +161,12 @@ failure noted above. The stress bench uses the same window, step and
 breakpoints for each phase. The chip bench keeps its 12-period bursts, because
 its TX loss at tt agreed with the tx bench's steady state within 0.002 dB on
 the schematic stacks; the extracted figures are compared in the README.
+
+## Stale MIM units under a redrawn capacitor
+
+While the RX feed-forward fault was being planted, a copy of the project with
+a built tree was given a smaller drain-gate capacitor, and the extraction still
+showed the old 79.7 um^2 plate. Magic's `load` reads a cell from disk when a
+file of that name exists, so the new unit was drawn on top of the stale one left
+in build/layout by the earlier build. A clean build never met it. The layout
+rule now deletes the stack's .mag files before each Magic run.
