@@ -72,6 +72,12 @@ table: netlists
 	signoff sim signoff/antsw.toml tx
 	cat build/signoff/antsw.sim.tx/spec/table.md
 
+# SEQUENCER FLOW
+# The stock OpenROAD flow on the sequencer, in build/flow, with its figures
+.PHONY: flow
+flow:
+	bash flow/run_flow.sh
+
 # CONVERGENCE
 # tx at tt beside its reruns with half the step, reltol 1e-4 and a later window
 .PHONY: convergence
