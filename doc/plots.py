@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+STYLE = {"tt": "-", "slow": "--", "fast": ":"}
+SIZE = (6.0, 3.6)
+DPI = 80
+
+
+class RecordError(Exception):
+    pass
+
+
+# RECORDS
+
+def read_columns(path):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: one header line, then numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not names or not rows or any(len(row) != len(names) for row in rows):
+        raise RecordError(f"{path}: not a wrdata record with one header line")
+    data = np.array(rows, dtype=float)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def read_csv(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise RecordError(f"{path}: empty")
+    return rows
+
+
+# FREQUENCY
+
+def plot_frequency(run, out):
+    figure, (loss, isolation) = plt.subplots(1, 2, figsize=SIZE)
+    for corner in CORNERS:
+        folder = Path(run) / "spec" / "match" / corner
+        tx = read_columns(folder / "freq_tx.txt")
+        rx = read_columns(folder / "freq_rx.txt")
+        loss.plot(tx["frequency"] / 1e9, tx["tx_loss_db"], "C0" + STYLE[corner],
+                  label=f"TX {corner}")
+        loss.plot(rx["frequency"] / 1e9, rx["rx_loss_db"], "C1" + STYLE[corner],
+                  label=f"RX {corner}")
+        isolation.plot(tx["frequency"] / 1e9, tx["tx_iso_db"], "C2" + STYLE[corner],
+                       label=corner)
+    loss.set_xlabel("frequency (GHz)")
+    loss.set_ylabel("insertion loss (dB)")
+    loss.legend(fontsize=6, ncol=2)
+    loss.grid(alpha=0.3)
+    isolation.set_xlabel("frequency (GHz)")
+    isolation.set_ylabel("TX-to-RX isolation, TX mode (dB)")
+    isolation.legend(fontsize=6)
+    isolation.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+# MODE CHANGE
+
+def plot_mode_change(run, out):
+    record = read_columns(Path(run) / "spec" / "chip" / "tt" / "chip_mode.txt")
+    time = record["time"] * 1e6
+    window = (time > 0.8) & (time < 14.0)
+    figure, (logic, nodes) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True,
+                                          gridspec_kw={"height_ratios": [1, 2]})
+    for offset, name in enumerate(("tx_gate", "rx_gate", "sh_gate")):
+        logic.plot(time[window], record[f"v({name})"][window] / 1.8 * 0.8 + 2 - offset,
+                   label=name)
+    logic.set_yticks([2.4, 1.4, 0.4], ["tx_gate", "rx_gate", "sh_gate"], fontsize=7)
+    logic.grid(alpha=0.3)
+    for name, label in (("xdut.xtx.g1", "TX gate g1"), ("xdut.xtx.n1", "TX node n1"),
+                        ("xdut.xrx.g1", "RX gate g1"), ("xdut.xrx.n1", "RX node n1"),
+                        ("xdut.xsh.g1", "shunt gate g1"), ("xdut.xsh.n1", "shunt node n1")):
+        nodes.plot(time[window], record[f"v({name})"][window], label=label, linewidth=1)
+    nodes.set_xlabel("time (us); TX at 1 us, RX at 8 us")
+    nodes.set_ylabel("V")
+    nodes.legend(fontsize=6, ncol=3)
+    nodes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet plots from a run's records.")
+    parser.add_argument("--run", default="build/signoff/antsw",
+                        help="folder of a signoff run of signoff/antsw.toml")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    plots = [
+        (plot_frequency, args.run, out / "loss_freq.png"),
+        (plot_mode_change, args.run, out / "mode_change.png"),
+    ]
+    try:
+        for plot, source, target in plots:
+            plot(source, target)
+            print(f"plots: wrote {target}")
+    except RecordError as error:
+        print(f"plots: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
