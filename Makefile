@@ -77,3 +77,15 @@ table: netlists
 .PHONY: convergence
 convergence: netlists layout merged seq-cosim
 	$(PYTHON) benches/convergence.py --corner tt
+
+# MODEL
+# Load-pull on the model at tt and slow, recorded in doc/load_pull.md. The
+# sequencer bench's model takes its parameters from the tt model bench run.
+.PHONY: load-pull model-params
+load-pull: netlists layout merged
+	$(PYTHON) benches/load_pull.py --corners tt slow
+
+model-params: netlists layout merged
+	signoff sim signoff/antsw.toml model --corner tt
+	sed '1a // Copied by make model-params from the run signoff sim signoff/antsw.toml model --corner tt' \
+	  build/signoff/antsw.sim.model/spec/model/tt/antsw_model_params.svh > rtl/antsw_model_tt.svh
