@@ -525,7 +525,8 @@ def run_model(folder, vvp, mode, points, name="tone"):
         if match:
             stress[match.group(1)] = dict(zip(("peak_ant_v", "v_limit_v", "vds_v", "vgate_v", "junction_margin_v"),
                                               (float(match.group(k)) for k in range(2, 7))))
-    for key in ("v_limit_v", "p_limit_dbm", "tau_bias_us", "tau_gate_ns"):
+    for key in ("v_limit_v", "p_limit_dbm", "tau_bias_us", "tau_gate_ns") + tuple(
+            f"budget_{name}_db" for name in BUDGET_LINES):
         if key not in report:
             raise BenchError(f"model run {name} printed no {key}")
     return report, stress
@@ -597,7 +598,13 @@ def bench_model(inputs):
                ("transistor_iso_db", transistor["iso_db"]),
                ("model_hd3_dbc", model["hd3_dbc"]),
                ("transistor_hd3_dbc", transistor["hd3_dbc"])]
-    return figures + parameter_figures(blocks, report)
+    budget = [(f"budget_{name}_db", report[f"budget_{name}_db"]) for name in BUDGET_LINES]
+    return figures + parameter_figures(blocks, report) + budget
+
+
+# TX loss lines of the model's network, each against the network with that group ideal
+BUDGET_LINES = ("total", "ron", "off_capacitance", "junction_well", "blocking", "inductor",
+                "resistors", "wiring")
 
 
 def compression_point(avail_dbm, pout_dbm, drop_db=0.1):
@@ -628,9 +635,16 @@ def bench_comp(inputs):
     points = [("tx", incident_amplitude(avail), 0.0, 0.0, 4, f"comp_{k:03d}.txt")
               for k, avail in enumerate(COMP_SWEEP_DBM)]
     report, _ = run_model(folder, vvp, "tx", points, name="comp")
-    pout = [dict(rfmeasure.measure(folder / record, F0, avail, out="v(ant)", loss_only=False))["pout_dbm"]
-            for (_, _, _, _, _, record), avail in zip(points, COMP_SWEEP_DBM)]
+    measured = [dict(rfmeasure.measure(folder / record, F0, avail, out="v(ant)", loss_only=False))
+                for (_, _, _, _, _, record), avail in zip(points, COMP_SWEEP_DBM)]
+    pout = [figures["pout_dbm"] for figures in measured]
     p01db = compression_point(COMP_SWEEP_DBM, pout)
+
+    # record of the sweep for the datasheet's plot
+    with (folder / "comp_sweep.csv").open("w") as record:
+        record.write("avail_dbm,pout_dbm,hd3_dbc\n")
+        for avail, figures in zip(COMP_SWEEP_DBM, measured):
+            record.write(f"{avail:.2f},{figures['pout_dbm']:.4f},{figures['hd3_dbc']:.2f}\n")
     return [("p01db_dbm", p01db), ("p_limit_dbm", report["p_limit_dbm"]),
             ("v_limit_v", report["v_limit_v"][1]), ("small_signal_il_db", COMP_SWEEP_DBM[0] - pout[0])]
 

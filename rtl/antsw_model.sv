@@ -200,6 +200,46 @@ module antsw_model #(
     end
   endtask
 
+  // LOSS BUDGET GROUPS
+  // The budget makes one group of elements ideal at a time: a channel or a
+  // blocking capacitor shorted, a capacitance or a resistor removed.
+  typedef enum int {NO_GROUP, ON_RESISTANCE, OFF_CAPACITANCE, JUNCTION_WELL, BLOCKING, INDUCTOR_LOSS,
+                    RESISTORS, WIRING} group_t;
+  group_t ideal = NO_GROUP;
+
+  function automatic bit joins(input int i, input int j, input int first, input int second);
+    return (i == first && j == second) || (i == second && j == first);
+  endfunction
+
+  function automatic bit is_device_node(input int node);
+    return node >= N1 && node <= N4;
+  endfunction
+
+  function automatic bit is_body(input int node);
+    return node >= B1 && node <= B3;
+  endfunction
+
+  task automatic make_ideal(input stack_t stack, input real s, input int i, input int j,
+                            inout real g, inout real b);
+    bit channel = is_device_node(i) && is_device_node(j) && (i - j == 1 || j - i == 1);
+    case (ideal)
+      ON_RESISTANCE:   if (channel && stack == TX && s > 0.0) g = 1.0e3;
+      OFF_CAPACITANCE: if (channel && stack == RX && s == 0.0) b = 0.0;
+      JUNCTION_WELL:
+        if ((is_body(i) && (is_device_node(j) || j == DNW)) || (is_body(j) && (is_device_node(i) || i == DNW)) ||
+            (j == GROUND && (i == DNW || is_device_node(i))))
+          b = 0.0;
+      BLOCKING:
+        if (joins(i, j, A, N1) || joins(i, j, N4, B)) b = b * 1.0e6;
+        else if (j == GROUND && (i == A || i == B)) b = 0.0;
+      RESISTORS:
+        if ((i >= G1 && i <= G3 && j == GATE) || (is_body(i) && j == GROUND) ||
+            (is_device_node(i) && j == BIAS) || (i == DNW && j == GROUND))
+          g = 0.0;
+      default: ;
+    endcase
+  endtask
+
   // STACK NETWORK
   // Every branch moves from its off to its on value with the stack's
   // conduction s, and has the admittance g + j omega c at the carrier.
@@ -216,6 +256,7 @@ module antsw_model #(
       int  i = branch_first[stack][n], j = branch_second[stack][n];
       real g = branch_g[stack][OFF][n] + s * (branch_g[stack][ON][n] - branch_g[stack][OFF][n]);
       real b = omega * (branch_c[stack][OFF][n] + s * (branch_c[stack][ON][n] - branch_c[stack][OFF][n]));
+      if (ideal != NO_GROUP) make_ideal(stack, s, i, j, g, b);
       stack_r[stack][i][i] += g; stack_i[stack][i][i] += b;
       if (j != GROUND) begin
         stack_r[stack][j][j] += g; stack_i[stack][j][j] += b;
@@ -283,7 +324,7 @@ module antsw_model #(
   // Ports TX, ANT and RX are closed in Z0 except where a load admittance is given.
   task automatic assembly(input real load_g, input real load_b);
     real omega = 2.0 * Pi * carrier;
-    real lr = omega * inductance / quality, lx = omega * inductance;
+    real lr = (ideal == INDUCTOR_LOSS) ? 0.0 : omega * inductance / quality, lx = omega * inductance;
     int  port_a [0:2] = '{TopTxA, TopAntR, TopRxS};
     int  port_b [0:2] = '{TopAntT, TopRxA, TopShB};
     for (int i = 0; i < TopNodes; i++)
@@ -314,6 +355,7 @@ module antsw_model #(
   endtask
 
   task automatic resistor(input int first, input int second, input real ohm);
+    if (ideal == WIRING) ohm = 1.0e-6;
     wr[first][first] += 1.0 / ohm;
     if (second >= 0) begin
       wr[second][second] += 1.0 / ohm;
@@ -731,6 +773,48 @@ module antsw_model #(
     return -db(h_r[m][k] * h_r[m][k] + h_i[m][k] * h_i[m][k]);
   endfunction
 
+  // TX loss at the carrier into matched ports, and the share of each group
+  // as the loss it costs against the same network with that group ideal. A
+  // capacitance that goes also moves the resonance at ANT, so its network is
+  // compared at its own best inductor (4 nH to 1 uH, or none).
+  task automatic budget();
+    real full, part, present [0:2];
+    real gamma_saved_r = gamma_r, gamma_saved_i = gamma_i;
+    string name [1:7] = '{"ron", "off_capacitance", "junction_well", "blocking", "inductor", "resistors", "wiring"};
+    for (int s = 0; s < 3; s++) present[s] = conduction[s];
+    gamma_r = 0.0;
+    gamma_i = 0.0;
+    ideal = NO_GROUP;
+    mode_network(TRANSMIT);
+    scattering();
+    transfers();
+    full = transfer_db(1, 0);
+    $display("model budget_total_db = %0.5f", full);
+    for (int group = ON_RESISTANCE; group <= WIRING; group++) begin
+      ideal = group_t'(group);
+      mode_network(TRANSMIT);
+      scattering();
+      transfers();
+      part = transfer_db(1, 0);
+      if (ideal == OFF_CAPACITANCE || ideal == JUNCTION_WELL || ideal == BLOCKING) begin
+        real fitted = inductance;
+        for (int step = 0; step <= 80; step++) begin
+          inductance = (step == 80) ? 1.0 : 4.0e-9 * 250.0 ** (step / 79.0);
+          scattering();
+          transfers();
+          if (transfer_db(1, 0) < part) part = transfer_db(1, 0);
+        end
+        inductance = fitted;
+      end
+      $display("model budget_%s_db = %0.5f", name[group], full - part);
+    end
+    ideal = NO_GROUP;
+    gamma_r = gamma_saved_r;
+    gamma_i = gamma_saved_i;
+    for (int s = 0; s < 3; s++) conduction[s] = present[s];
+    resolve_network();
+  endtask
+
   task automatic report();
     $display("model corner %s, %0d %0d %0d branches in the TX, RX and shunt stacks", corner_name,
              branch_count[TX], branch_count[RX], branch_count[SH]);
@@ -741,6 +825,7 @@ module antsw_model #(
     $display("model ss_tx_ant_db = %0.4f", transfer_db(1, 0));
     $display("model ss_tx_rx_db = %0.4f", transfer_db(2, 0));
     $display("model ss_ant_rx_db = %0.4f", transfer_db(2, 1));
+    budget();
   endtask
 
 endmodule
