@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -99,12 +100,75 @@ def plot_mode_change(run, out):
     plt.close(figure)
 
 
+# POWER
+
+def plot_power(run, sweep, out):
+    figure, (power, harmonic) = plt.subplots(1, 2, figsize=SIZE)
+    for corner in ("tt", "slow"):
+        model = read_csv(Path(run) / "spec" / "comp" / corner / "comp_sweep.csv")
+        avail = np.array([float(row["avail_dbm"]) for row in model])
+        power.plot(avail, [float(row["pout_dbm"]) for row in model], "C0" + STYLE[corner],
+                   label=f"model {corner}")
+        harmonic.plot(avail, [float(row["hd3_dbc"]) for row in model], "C0" + STYLE[corner],
+                      label=f"model {corner}")
+        transistor = [row for row in read_csv(Path(sweep) / f"{corner}.csv") if row["run"] == "ok"]
+        avail = [float(row["avail_dbm"]) for row in transistor]
+        power.plot(avail, [float(row["pout_dbm"]) for row in transistor], "C3o", markersize=2,
+                   label=f"transistors {corner}" if corner == "tt" else None)
+        harmonic.plot(avail, [float(row["hd3_dbc"]) for row in transistor], "C3" + STYLE[corner],
+                      marker="o", markersize=2, label=f"transistors {corner}")
+    power.set_xlim(10, 30)
+    power.set_ylim(8, 30)
+    power.set_xlabel("available power at TX (dBm)")
+    power.set_ylabel("delivered to ANT (dBm)")
+    power.legend(fontsize=6)
+    power.grid(alpha=0.3)
+    harmonic.set_xlim(10, 30)
+    harmonic.set_ylim(-90, -30)
+    harmonic.set_xlabel("available power at TX (dBm)")
+    harmonic.set_ylabel("HD3 at ANT (dBc)")
+    harmonic.legend(fontsize=6)
+    harmonic.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+# LOAD-PULL
+
+def plot_load_pull(folder, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in ("tt", "slow"):
+        path = Path(folder) / f"{corner}.json"
+        if not path.is_file():
+            raise RecordError(f"{path}: no such record")
+        points = json.loads(path.read_text())["points"]
+        for vswr, colour in ((3.0, "C0"), (5.0, "C1"), (10.0, "C3")):
+            chosen = [point for point in points if point["vswr"] == vswr]
+            if not chosen:
+                raise RecordError(f"{path}: no points at VSWR {vswr:g}")
+            axes.plot([point["degrees"] for point in chosen], [point["hd3_dbc"] for point in chosen],
+                      colour + STYLE[corner], marker=".", label=f"VSWR {vswr:g}, {corner}")
+    axes.set_xlabel("load phase at ANT (deg)")
+    axes.set_ylabel("HD3 at ANT (dBc)")
+    axes.set_xticks(range(0, 361, 45))
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
 # MAIN
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from a run's records.")
     parser.add_argument("--run", default="build/signoff/antsw",
                         help="folder of a signoff run of signoff/antsw.toml")
+    parser.add_argument("--sweep", default="build/power_sweep",
+                        help="folder of the transistor power sweep's records")
+    parser.add_argument("--load-pull", default="build/load_pull",
+                        help="folder of the model load-pull records")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
@@ -112,10 +176,12 @@ def main(argv=None):
     plots = [
         (plot_frequency, args.run, out / "loss_freq.png"),
         (plot_mode_change, args.run, out / "mode_change.png"),
+        (plot_power, (args.run, args.sweep), out / "power.png"),
+        (plot_load_pull, args.load_pull, out / "load_pull.png"),
     ]
     try:
         for plot, source, target in plots:
-            plot(source, target)
+            plot(*source, target) if isinstance(source, tuple) else plot(source, target)
             print(f"plots: wrote {target}")
     except RecordError as error:
         print(f"plots: error: {error}", file=sys.stderr)
