@@ -77,3 +77,9 @@ table: netlists
 .PHONY: convergence
 convergence: netlists layout merged seq-cosim
 	$(PYTHON) benches/convergence.py --corner tt
+
+# POWER SWEEP
+# tx at tt and slow from 14 dBm delivered up to the power limit, recorded in doc/power_sweep.md
+.PHONY: power-sweep
+power-sweep: netlists layout merged seq-cosim
+	$(PYTHON) benches/power_sweep.py --corners tt,slow
