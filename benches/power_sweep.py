@@ -19,7 +19,8 @@ BENCH_PAVAIL = 15.4
 PAVAIL = re.compile(r"^\.param pavail=15\.4$", re.M)
 LEAST = re.compile(r"^(    let least = vecmin\(\$cathodes\[\$junction\] - \$anodes\[\$junction\]\)\n)", re.M)
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+JUNCTION = re.compile(r"^junction_(tx|rx|sh)_[a-z0-9]+_[a-z0-9]+$")
 STOPPED = re.compile(r"Timestep too small; time = (\S+),.*trouble with node \"([^\"]+)\"")
 FIGURES = ["il_db", "pout_dbm", "hd3_dbc", "junction_margin_v", "off_margin_v", "on_forward_v"]
 
@@ -30,6 +31,10 @@ GRID_DB = 0.5
 FINE_DB = 0.1
 MAX_POINTS = 21        # grid points at each corner, up to about 24 dBm delivered
 STOPS_TO_END = 2       # consecutive stopped runs that end the grid
+
+
+class SweepError(Exception):
+    pass
 
 
 # VARIANTS
@@ -99,46 +104,56 @@ class Sweep:
 
         results = []
         for (pavail, half), name in zip(points, names):
-            result = {"pavail": pavail, "half": half, "name": name}
             summary = ""
             for line in text.splitlines():
                 match = SUMMARY.match(line)
                 if match and match[1] == name and match[2] == corner:
                     summary = match[3]
-
-            # The summary line is cut short, so the figures come from the run's own logs.
             folder = ROOT / out / "spec" / name / corner
-            run_text = read(folder / "run.log")
-            stop = STOPPED.search(run_text)
-            junctions = {}
-            for line in run_text.splitlines() + read(folder / "post.log").splitlines():
-                found = FIGURE.match(line)
-                if not found:
-                    continue
-                if found[1].startswith("junction_") and found[1] != "junction_margin_v":
-                    stack, cathode, anode = found[1].split("_")[1:]
-                    junctions[f"{stack} {cathode}-{anode}"] = float(found[2])
-                else:
-                    result[found[1]] = float(found[2])
-            if junctions:
-                result["worst"] = min(junctions, key=junctions.get)
-            missing = [figure for figure in FIGURES if figure not in result]
-            if stop:
-                result["status"] = f"stopped at {float(stop[1]) * 1e9:.1f} ns ({stop[2]})"
-            elif missing:
-                result["status"] = f"no {' '.join(missing)} (see {out})"
-            elif not summary or summary.startswith("ngspice"):
-                result["status"] = f"failed ({summary[:60] or 'no summary line'})"
-            else:
-                result["status"] = "ok"
-                # Loss against the point's own available power
-                result["il_db"] = pavail - result["pout_dbm"]
+            result = read_point(pavail, summary, read(folder / "run.log"), read(folder / "post.log"))
+            result.update(half=half, name=name)
             results.append(result)
         return results
 
 
 def read(path):
     return path.read_text() if path.exists() else ""
+
+
+def read_point(pavail, summary, run_text, post_text):
+    """Figures of one run. signoff's summary line is cut short, so they come from its logs."""
+    result = {"pavail": pavail}
+    junctions = {}
+    for line in run_text.splitlines() + post_text.splitlines():
+        found = FIGURE.match(line)
+        if not found:
+            continue
+        try:
+            value = float(found[2])
+        except ValueError:
+            continue
+        if JUNCTION.match(found[1]):
+            stack, cathode, anode = found[1].split("_")[1:]
+            junctions[f"{stack} {cathode}-{anode}"] = value
+        else:
+            result[found[1]] = value
+    if junctions:
+        result["worst"] = min(junctions, key=junctions.get)
+
+    # A stopped run still prints the placeholders of its junction loop, so its figures are dropped.
+    stop = STOPPED.search(run_text)
+    missing = [figure for figure in FIGURES if figure not in result]
+    if stop:
+        result["status"] = f"stopped at {float(stop[1]) * 1e9:.1f} ns ({stop[2]})"
+    elif missing:
+        result["status"] = f"no {' '.join(missing)}"
+    elif not summary or summary.startswith("ngspice"):
+        result["status"] = f"failed ({summary[:60] or 'no summary line'})"
+    else:
+        result["status"] = "ok"
+        # Loss against the point's own available power
+        result["il_db"] = pavail - result["pout_dbm"]
+    return result
 
 
 # CRITERIA
@@ -180,13 +195,15 @@ def first_stop(points):
     return None
 
 
-def sweep_corner(sweep, corner):
-    ordered = lambda items: sorted(items, key=lambda point: point["pavail"])
+def ordered(points):
+    return sorted(points, key=lambda point: point["pavail"])
 
+
+def sweep_corner(sweep, corner):
     # GRID
     base = sweep.run(corner, [(BENCH_PAVAIL, False)])[0]
     if base["status"] != "ok":
-        raise VariantError(f"{corner}: the bench point at {BENCH_PAVAIL} dBm did not run: {base['status']}")
+        raise SweepError(f"{corner}: the bench point at {BENCH_PAVAIL} dBm did not run: {base['status']}")
     offset = base["il_db"]
     grid = [round(START_DBM + offset + GRID_DB * k, 2) for k in range(MAX_POINTS)]
     points = []
@@ -203,7 +220,7 @@ def sweep_corner(sweep, corner):
     points = ordered(points)
     reference = points[0]
     if reference["status"] != "ok":
-        raise VariantError(f"{corner}: the 14 dBm point did not run: {reference['status']}")
+        raise SweepError(f"{corner}: the 14 dBm point did not run: {reference['status']}")
 
     # FINE STEPS
     # Below the first grid point that fails a criterion or stops, in 0.1 dB steps.
@@ -312,8 +329,8 @@ def record(results, corners, wall, cpu):
              f"{GROWTH_DB} dB against the 14 dBm point, or a junction first goes forward "
              "(junction_margin_v below 0 V), whichever comes first, found by linear interpolation "
              "between the points around it. A run that stops is listed as stopped. "
-             "The worst junction is the stack and the junction (cathode-anode) with the least "
-             "reverse bias over the measured periods, written as cathode-anode. n1 to n4 are a "
+             "The worst junction is the one with the least reverse bias over the measured periods, "
+             "given as stack and cathode-anode. n1 to n4 are a "
              "stack's drain and source nodes from its a end (TX for the TX stack, ANT for the RX "
              "stack), b1 to b3 its bodies and dnw its deep n-well. off_margin_v belongs to the off "
              "RX stack.", ""]
@@ -335,13 +352,13 @@ def record(results, corners, wall, cpu):
                   + (f" ({spoken(worst)})." if worst else ".")]
         check, nearest = result["check"], result["nearest"]
         if check["status"] == "ok":
-            lines += [f"- Half step at {nearest['pavail']:.2f} dBm available (2 ps, 1 ps in the window): "
+            lines += [f"- One rerun with half the step (2 ps, 1 ps in the window) at {nearest['pavail']:.2f} dBm available: "
                       f"IL {check['il_db']:.3f} dB ({check['il_db'] - nearest['il_db']:+.4f}), "
                       f"HD3 {check['hd3_dbc']:.1f} dBc ({check['hd3_dbc'] - nearest['hd3_dbc']:+.2f}), "
                       f"junction_margin_v {check['junction_margin_v']:.4f} "
                       f"({check['junction_margin_v'] - nearest['junction_margin_v']:+.4f})."]
         else:
-            lines += [f"- Half step at {nearest['pavail']:.2f} dBm available: {check['status']}."]
+            lines += [f"- One rerun with half the step at {nearest['pavail']:.2f} dBm available: {check['status']}."]
         lines += [""]
     lines += [f"The sweep took {wall / 60:.1f} minutes of wall time and {cpu / 60:.1f} minutes of "
               f"CPU time over {sweep_runs(results)} runs, one ngspice thread each.", ""]
@@ -364,7 +381,7 @@ def main(argv=None):
             results[corner] = sweep_corner(sweep, corner)
             limit = results[corner]["limit"]
             print(f"{corner}: limit {limit['delivered']:.2f} dBm delivered, {limit['criterion']}")
-    except VariantError as error:
+    except (VariantError, SweepError) as error:
         print(f"power_sweep: error: {error}", file=sys.stderr)
         return 1
     record(results, corners, time.time() - began, sweep.cpu)

@@ -149,9 +149,12 @@ extracted stacks unless they say otherwise.
      - Power handling ends near 20 dBm, where the off RX stack's ANT-side
        junction goes forward.
      - blocks a truthful P0.1dB
-     - Not fixed yet. The transistor power sweep and the model's power limit
-       come with the model.
-     - the power sweep make target and p01db_stretch, not built yet.
+     - On the extracted stacks the first junction to go forward was the TX
+       stack's deep n-well to substrate, at 18.6 dBm delivered at tt and
+       17.5 dBm at slow. A 450 fF MIM from the TX deep n-well to VSS moved
+       the limit to 21.2 and 20.3 dBm, set by b1 to the deep n-well.
+     - the recorded power sweep (make power-sweep); p01db_stretch from the
+       model, not built yet.
    * - 16
      - In RX mode the off TX stack passes about 2% of the received power into
        a 50 Ohm PA port.

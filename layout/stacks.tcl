@@ -95,7 +95,8 @@ proc resistor {cell length x y} {
 # fingers: fingers of each of the four rows of one device
 # pitch: vertical pitch of the three devices
 # extra: bootstrap (TX body capacitors), feedforward (RX) or none
-proc draw_stack {name fingers pitch extra} {
+# wellcap: side of the deep n-well capacitor to vss in um, 0 for none
+proc draw_stack {name fingers pitch extra wellcap} {
     load $name
     select top cell
     erase *
@@ -289,6 +290,33 @@ proc draw_stack {name fingers pitch extra} {
     sky130::mcon_draw vert
     portlabel dnw metal1 [expr {$xconn - 1.3}] [expr {$yw - 0.15}] [expr {$xconn - 1.0}] [expr {$yw + 0.15}] 10
 
+    # DEEP N-WELL CAPACITOR
+    # Above the well resistor: bottom plate to the well wire at its corner, top plate to the vss bus.
+    if {$wellcap > 0} {
+        set cwell [mim_unit ${name}_cwell $wellcap $wellcap]
+        set xv [expr {$xconn - 1.15}]
+        set yv [expr {$ybus1 + 3.4}]
+        set cx [expr {$xv - 2.0 - $wellcap / 2.0 - 1.66}]
+        set cy [expr {$yv - 0.3 + $wellcap / 2.0 + 0.2}]
+        mim_place $cwell $wellcap $wellcap $cx $cy 0
+        set wellcap_top [expr {$cy + $wellcap / 2.0 + 0.2}]
+
+        # well wire up to the plate
+        rect m1 [expr {$xv - 0.3}] [expr {$ybus1 + 2.85}] [expr {$xv + 0.3}] [expr {$yv + 0.3}]
+        rect via1 [expr {$xv - 0.2}] [expr {$yv - 0.2}] [expr {$xv + 0.2}] [expr {$yv + 0.2}]
+        rect m2 [expr {$xv - 1.0}] [expr {$yv - 0.3}] [expr {$xv + 0.3}] [expr {$yv + 0.3}]
+        rect via2 [expr {$xv - 0.9}] [expr {$yv - 0.2}] [expr {$xv - 0.5}] [expr {$yv + 0.2}]
+        rect m3 [expr {$xv - 2.2}] [expr {$yv - 0.3}] [expr {$xv - 0.4}] [expr {$yv + 0.3}]
+
+        # vss bus up to a metal4 strap onto the top plate
+        set xs $bus(vss)
+        rect m2 [expr {$xs - 0.5}] $ybus1 [expr {$xs + 0.5}] [expr {$cy + 0.6}]
+        rect via2 [expr {$xs - 0.2}] [expr {$cy - 0.2}] [expr {$xs + 0.2}] [expr {$cy + 0.2}]
+        rect m3 [expr {$xs - 0.3}] [expr {$cy - 0.3}] [expr {$xs + 1.3}] [expr {$cy + 0.3}]
+        rect via3 [expr {$xs + 0.7}] [expr {$cy - 0.2}] [expr {$xs + 1.1}] [expr {$cy + 0.2}]
+        rect m4 [expr {$xs + 0.6}] [expr {$cy - 1.0}] $cx [expr {$cy + 1.0}]
+    }
+
     # BAR EXTENSIONS
     set xright [expr {$dnx1 + 3.0}]
     set barx1 $xbus1
@@ -305,6 +333,7 @@ proc draw_stack {name fingers pitch extra} {
 
     # EXTRA CAPACITORS
     set top_extra [lindex $bar(1) 1]
+    if {$wellcap > 0} {set top_extra [expr {max($top_extra, $wellcap_top)}]}
     set bottom_extra [lindex $bar(4) 0]
     if {$extra eq "bootstrap"} {
         # body k to n_k in the near column and to n_k+1 in the far column
@@ -414,13 +443,13 @@ proc draw_stack {name fingers pitch extra} {
 # Magic drops the resistor marker from a kit cell that a second GDS of the same session writes again,
 # so the Makefile draws each stack in its own run, named by the variable STACK.
 set stacks {
-    tx_stack 46 44.0 bootstrap
-    rx_stack 23 36.2 feedforward
-    shunt_stack 15 36.2 none
+    tx_stack 46 44.0 bootstrap 15
+    rx_stack 23 36.2 feedforward 0
+    shunt_stack 15 36.2 none 0
 }
-foreach {cell fingers pitch extra} $stacks {
+foreach {cell fingers pitch extra wellcap} $stacks {
     if {[info exists env(STACK)] && $env(STACK) ne $cell} continue
-    draw_stack $cell $fingers $pitch $extra
+    draw_stack $cell $fingers $pitch $extra $wellcap
     gds write $cell.gds
 }
 quit -noprompt

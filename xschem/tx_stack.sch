@@ -96,13 +96,19 @@ C {lab_pin.sym} 800 50 0 0 {name=l45 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 780 20 0 0 {name=l46 sig_type=std_logic lab=vss}
 
 T {DEEP N-WELL} -400 140 0 0 0.3 0.3 {}
-T {40 kOhm to VDD: well follows the swing, tau about 40 ns.
+T {40 kOhm to VDD: well follows the swing, tau about 60 ns with C9.
 Bodies and deep n-well are ports, because LVS has no device for the
 well diodes. The top assembly carries them at the drawn areas.} -400 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 320 0 0 {name=R11 W=0.35 L=39.24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 290 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -300 350 0 0 {name=l48 sig_type=std_logic lab=dnw}
 C {lab_pin.sym} -320 320 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {450 fF to VSS: the well follows the bodies by about half the swing
+rather than 0.68, so neither its substrate junction nor the p-well
+junctions go forward below 20 dBm delivered at slow} -400 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 320 0 0 {name=C9 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} -100 290 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 350 0 0 {name=l71 sig_type=std_logic lab=dnw}
 
 T {BODY BOOTSTRAP} 300 140 0 0 0.3 0.3 {}
 T {3 pF from each body to its drain and source, so the body of the on stack

@@ -161,3 +161,75 @@ failure noted above. The stress bench uses the same window, step and
 breakpoints for each phase. The chip bench keeps its 12-period bursts, because
 its TX loss at tt agreed with the tx bench's steady state within 0.002 dB on
 the schematic stacks; the extracted figures are compared in the README.
+
+## Power limit set by the TX stack's deep n-well
+
+The first transistor power sweep (`make power-sweep`, extracted stacks) put
+the first forward junction at 18.62 dBm delivered at tt and 17.50 dBm at slow,
+short of the 20 dBm of the P0.1dB stretch row. The loss had grown by only
+0.006 dB at tt and 0.011 dB at slow there, so the junction set the limit. The
+junction was not in the off RX stack, which still had 0.81 V of reverse bias
+at tt. It was the TX stack's deep n-well to substrate junction. The on TX
+stack's bodies follow the full swing, and the deep n-well followed them by
+about 0.68 through the p-well diodes, so on the negative peaks it fell below
+the substrate. At tt every run from 20.66 dBm available stopped with
+'timestep too small'. A likely cause is the kit's ps2dn card, whose series
+resistance ngspice scales to almost nothing as it did for pw2dn, but we did
+not try another card for it. At slow the runs went on to 23.84 dBm delivered
+with that junction clamped about 0.46 V forward. We made three attempts.
+
+- Attempt 1 was the lever of Integrated Antenna Switch for NB-IoT, section
+  5.3, a capacitor from drain to body on the off RX stack's ANT-side device.
+  We added 200 fF (a 10 um MIM) from n1 to b1 to the extracted RX netlist and
+  ran tx at 19.66 dBm available at tt. RX n1 to b1 went from 0.89 to 1.18 V of
+  reverse bias, but b1 now swung against the RX deep n-well, which fell from
+  0.77 to 0.57 V, and the loss rose by 0.006 dB. The TX deep n-well junction
+  stayed at 0.071 V forward, so the limit did not move. We did not draw it.
+- Attempt 2 sized a MIM from the TX deep n-well to AC ground (VDD in these
+  exploration decks) in a copy of the top assembly. It lowers the well's
+  tracking, which trades the well to substrate junction against the p-well
+  to well junctions. The best split is where the two meet.
+
+| MIM side (um) | Corner | Delivered (dBm) | dnw to substrate (V) | dnw to b1 (V) | TX n1 to b1 (V) | IL (dB) |
+|---|---|---|---|---|---|---|
+| none | tt | 19.00 | -0.071 | 0.931 | 0.134 | 0.6627 |
+| 12 | tt | 18.99 | 0.313 | 0.537 | 0.123 | 0.6660 |
+| 15 | tt | 18.99 | 0.470 | 0.385 | 0.118 | 0.6680 |
+| 12 | tt | 19.99 | 0.143 | 0.391 | 0.112 | 0.6686 |
+| 15 | tt | 19.99 | 0.315 | 0.224 | 0.107 | 0.6705 |
+| 12 | slow | 19.97 | -0.077 | 0.226 | 0.067 | 0.7834 |
+| 14 | slow | 19.96 | 0.027 | 0.122 | 0.064 | 0.7852 |
+| 16 | slow | 19.96 | 0.134 | 0.019 | 0.060 | 0.7873 |
+
+- Attempt 3 is the design now. C9 in xschem/tx_stack.sch is a 15 um MIM
+  (about 450 fF) from the deep n-well to VSS, the substrate's own potential,
+  drawn above the well resistor in layout/stacks.tcl. The stack keeps its
+  area (71,073 um^2), and `signoff run signoff/tx_stack.toml` passed DRC, LVS
+  and its R_on row. The sweep now gives 21.22 dBm delivered at tt and
+  20.32 dBm at slow, both set by the TX stack's b1 to deep n-well junction.
+  At slow the well to substrate junction reaches zero at almost the same
+  power (0.001 V forward at 20.37 dBm delivered, where b1 to the well is
+  0.009 V forward), so 15 um is close to the best split there. The on-stack
+  n1 to b1 junction keeps 0.055 V at that point.
+
+The change costs 0.005 dB of TX loss at tt and 0.011 V of the on-stack
+junction margin, because the p-well diodes now load the bootstrapped bodies
+against a steadier well. It adds 0.13 pF at ANT (2.051 pF against 1.920 pF
+in the match bench at tt), so the inductor that resonates ANT is now 15.2 nH
+rather than 16.3 nH. We kept the 16 nH of the match and every bench, which
+leaves 25.6 dB of ANT return loss in TX mode against 26.7 dB before. The
+rows that the stack moves, after the change (extracted stacks, drivers and low
+bias as schematic):
+
+| Figure | tt before | tt | slow | fast |
+|---|---|---|---|---|
+| tx.il_db | 0.657 | 0.662 | 0.761 | 0.596 |
+| tx.hd3_dbc | -73.3 | -77.0 | -72.9 | -81.1 |
+| tx.junction_margin_v | 0.163 | 0.152 | 0.119 | 0.187 |
+| tx.off_margin_v | 1.159 | 1.1599 | 1.0093 | 1.3065 |
+| rx.il_db | 1.0943 | 1.0815 | 1.2446 | 0.9451 |
+| stress.vds_v | 0.966 | 0.966 | 0.965 | 0.968 |
+| stress.vgate_v | 2.487 | 2.487 | 2.470 | 2.504 |
+| stress.junction_margin_v | 0.189 | 0.175 | 0.173 | 0.179 |
+| chip.settle_us | 3.93 | 3.93 | 4.77 | 3.12 |
+| chip.tx_il_db | 0.658 | 0.663 | 0.762 | 0.597 |
