@@ -98,3 +98,9 @@ model-params: netlists layout merged
 	signoff sim signoff/antsw.toml model --corner tt
 	sed '1a // Copied by make model-params from the run signoff sim signoff/antsw.toml model --corner tt' \
 	  build/signoff/antsw.sim.model/spec/model/tt/antsw_model_params.svh > rtl/antsw_model_tt.svh
+
+# POWER SWEEP
+# tx at tt and slow from 14 dBm delivered up to the power limit, recorded in doc/power_sweep.md
+.PHONY: power-sweep
+power-sweep: netlists layout merged seq-cosim
+	$(PYTHON) benches/power_sweep.py --corners tt,slow
