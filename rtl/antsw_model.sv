@@ -539,10 +539,14 @@ module antsw_model #(
   endtask
 
   // CUBIC TERM AND POWER LIMIT
-  // v_limit of a mode is the ANT peak at which the first junction of an off
-  // series stack loses its reverse bias: its DC reverse bias over its swing
-  // per volt at ANT, in that mode's network with a matched load. TX mode is
-  // driven from TX, the others from ANT.
+  // v_limit of a mode is the ANT peak at which the first junction of any stack
+  // loses its reverse bias: its DC reverse bias over its swing per volt at
+  // ANT, in that mode's network with a matched load. TX mode is driven from
+  // TX, the others from ANT. In TX mode the on stacks count as well as the off
+  // RX stack, because the transistor power sweep found a TX well junction to
+  // be the first to go forward. In the other modes only the off series stacks
+  // count, since the on RX stack rests at zero bias and carries only received
+  // signals.
   real v_limit [0:2];
   int  junction_cathode [0:Junctions-1] = '{N1, N2, N2, N3, N3, N4, DNW, DNW, DNW, DNW};
   int  junction_anode [0:Junctions-1] = '{B1, B1, B2, B2, B3, B3, B1, B2, B3, GROUND};
@@ -601,13 +605,15 @@ module antsw_model #(
       drive((m == TRANSMIT) ? TopTx : TopAnt, 1.0 / Z0, 0.0);
       ant = $sqrt(ant_r * ant_r + ant_i * ant_i);
       v_limit[m] = 1.0e9;
-      for (int s = 0; s < 2; s++)
-        if (conduction[s] == 0.0)
-          for (int j = 0; j < Junctions; j++) begin
-            real per_volt = swing(stack_t'(s), junction_cathode[j], junction_anode[j]) / ant;
-            real limit = reverse_bias(stack_t'(s), OFF, j) / per_volt;
-            if (limit < v_limit[m]) v_limit[m] = limit;
-          end
+      for (int s = 0; s < 3; s++) begin
+        state_t state = (conduction[s] > 0.0) ? ON : OFF;
+        if (m != TRANSMIT && (state == ON || s == SH)) continue;
+        for (int j = 0; j < Junctions; j++) begin
+          real per_volt = swing(stack_t'(s), junction_cathode[j], junction_anode[j]) / ant;
+          real limit = reverse_bias(stack_t'(s), state, j) / per_volt;
+          if (limit < v_limit[m]) v_limit[m] = limit;
+        end
+      end
     end
   endtask
 

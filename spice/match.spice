@@ -3,7 +3,7 @@
 * The inductor resonates the capacitance that the switch puts at ANT in TX
 * mode at 900 MHz (benches/match.sp, extracted stacks at tt). Every bench and
 * the model take this one value.
-.param lmatch=16n
+.param lmatch=15n
 .param qmatch=30
 
 .subckt match_inductor ant vss
