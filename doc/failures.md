@@ -242,3 +242,43 @@ bias as schematic):
 | stress.junction_margin_v | 0.189 | 0.175 | 0.173 | 0.179 |
 | chip.settle_us | 3.93 | 3.93 | 4.77 | 3.12 |
 | chip.tx_il_db | 0.658 | 0.663 | 0.762 | 0.597 |
+
+## Junction forward at VSWR 3 and the lowest supply
+
+A stress run outside the locked conditions, `signoff sim signoff/antsw.toml
+stress --corner slow --at vdd=1.62` before the TX well capacitor, gave a
+junction 0.0895 V forward (vds 0.970 V, vgate 2.109 V). The stress rows of the
+specification hold at 1.98 V only, but every junction must stay reverse-biased
+over the whole supply range. The model's linear estimate pointed at the TX deep
+n-well to substrate junction near 0 degrees, the junction that also set the
+power limit. With the 450 fF capacitor from the TX deep n-well to VSS the same
+run gave 0.115 V of reverse bias. The case is now the row
+junctions_vswr_low_supply (VSWR 3, four phases, 1.62 V, every corner).
+
+## Inductor off resonance after the TX well capacitor
+
+The TX well capacitor raised the capacitance at ANT from 1.92 to 2.05 pF at tt
+(match bench), so 16 nH sat 0.8 nH above resonance. spice/match.spice now
+holds 15 nH, the nearest standard value to the 15.2 nH that the match bench
+computes.
+
+## Model clipped every received signal
+
+Once the model's power limit took in the on stacks as well as the off series
+stacks, the tone bench printed a limit of 0 V in RX mode, because the on RX
+stack rests with its junctions at zero bias. A model in RX mode would then
+have clipped ANT to zero. The limit takes in the on stacks in TX mode only,
+where the PA's swing is, and the off series stacks in every mode.
+
+## Stock flow of the sequencer
+
+- Clock tree synthesis stopped with ODB-0370 when the kit's clock gate was
+  marked dont_touch, because the tree builder could not buffer at its clock
+  pin. The gate is no longer dont_touch. Its other sizes are in
+  DONT_USE_CELLS, so the resizer keeps dlclkp_1, and the figure script fails
+  if the final netlist lacks it.
+- The final report stage stopped on report_timing_derate, which this OpenROAD
+  does not have. The figure script reads the derate lines of 6_final.sdc
+  instead.
+- A 0.2 ns clock uncertainty on hold as well as setup made the flow insert six
+  hold delay cells on the synchronisers. Hold now has 0.05 ns.
