@@ -72,8 +72,8 @@ def record_text(summaries):
              "every 15 degrees of phase. The model gives the delivered power and the third harmonic of the "
              "ANT voltage, and its carrier network gives the peak voltages of every device and the least "
              "reverse bias of every junction at the same drive.", "",
-             "A point fails when the ANT peak reaches the power limit (the first junction of an off series "
-             "stack at zero bias), when HD3 exceeds -40 dBc, when a drain-source peak exceeds 1.4 V, when a "
+             "A point fails when the ANT peak reaches the power limit (the first junction of any stack at "
+             "zero bias in TX mode), when HD3 exceeds -40 dBc, when a drain-source peak exceeds 1.4 V, when a "
              "gate to drain or source peak exceeds 2.6 V, or when a junction loses its reverse bias. "
              "The device voltages and junction margins are linear estimates, the DC level plus the carrier swing "
              "with no harmonics, and the transistor stress bench stays the reference for the stress rows. "

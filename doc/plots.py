@@ -102,6 +102,27 @@ def plot_mode_change(run, out):
 
 # POWER
 
+def sweep_points(path, corner):
+    """(available, delivered, HD3) of the runs that finished, from the power sweep's record."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    points, inside = [], False
+    for line in path.read_text().splitlines():
+        if line.startswith("## "):
+            inside = line[3:].strip() == corner
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if inside and len(cells) == 9 and cells[-1] == "ok":
+            try:
+                points.append((float(cells[0]), float(cells[1]), float(cells[4])))
+            except ValueError:
+                raise RecordError(f"{path}: cannot read '{line}'") from None
+    if len(points) < 2:
+        raise RecordError(f"{path}: fewer than two finished runs at {corner}")
+    return points
+
+
 def plot_power(run, sweep, out):
     figure, (power, harmonic) = plt.subplots(1, 2, figsize=SIZE)
     for corner in ("tt", "slow"):
@@ -111,11 +132,11 @@ def plot_power(run, sweep, out):
                    label=f"model {corner}")
         harmonic.plot(avail, [float(row["hd3_dbc"]) for row in model], "C0" + STYLE[corner],
                       label=f"model {corner}")
-        transistor = [row for row in read_csv(Path(sweep) / f"{corner}.csv") if row["run"] == "ok"]
-        avail = [float(row["avail_dbm"]) for row in transistor]
-        power.plot(avail, [float(row["pout_dbm"]) for row in transistor], "C3o", markersize=2,
+        transistor = sweep_points(sweep, corner)
+        avail = [row[0] for row in transistor]
+        power.plot(avail, [row[1] for row in transistor], "C3o", markersize=2,
                    label=f"transistors {corner}" if corner == "tt" else None)
-        harmonic.plot(avail, [float(row["hd3_dbc"]) for row in transistor], "C3" + STYLE[corner],
+        harmonic.plot(avail, [row[2] for row in transistor], "C3" + STYLE[corner],
                       marker="o", markersize=2, label=f"transistors {corner}")
     power.set_xlim(10, 30)
     power.set_ylim(8, 30)
@@ -165,8 +186,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from a run's records.")
     parser.add_argument("--run", default="build/signoff/antsw",
                         help="folder of a signoff run of signoff/antsw.toml")
-    parser.add_argument("--sweep", default="build/power_sweep",
-                        help="folder of the transistor power sweep's records")
+    parser.add_argument("--sweep", default="doc/power_sweep.md",
+                        help="record of the transistor power sweep")
     parser.add_argument("--load-pull", default="build/load_pull",
                         help="folder of the model load-pull records")
     parser.add_argument("--out", default="doc")

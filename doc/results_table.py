@@ -63,9 +63,12 @@ def read_values(run):
 
 
 def read_printed(run, bench, corner):
-    path = Path(run) / "spec" / bench / corner / "run.log"
+    folder = Path(run) / "spec" / bench / corner
+    path = folder / "run.log"
     if not path.is_file():
-        raise TableError(f"{path}: no such file")
+        path = folder / "command.log"
+    if not path.is_file():
+        raise TableError(f"{folder}: no run.log or command.log")
     figures = {}
     for line in path.read_text().splitlines():
         match = FIGURE_LINE.match(line)
@@ -73,6 +76,16 @@ def read_printed(run, bench, corner):
             figures[match[1]] = float(match[2])
     return figures
 
+
+BUDGET = [
+    ("ron", "TX stack on-resistance"),
+    ("off_capacitance", "off RX stack's off capacitance"),
+    ("junction_well", "junction, well and node capacitance of every stack"),
+    ("blocking", "blocking capacitors, series reactance and bottom plates"),
+    ("inductor", "matching inductor, Q of 30"),
+    ("resistors", "gate, body, bias and well resistors"),
+    ("wiring", "RF wiring resistance"),
+]
 
 # FORMATTING
 
@@ -131,6 +144,56 @@ def return_loss_table(run):
     return "\n".join(lines)
 
 
+def budget_table(run):
+    printed = {corner: read_printed(run, "model", corner) for corner in CORNERS}
+    measured = read_values(run)
+
+    def pick(corner, name):
+        if name not in printed[corner]:
+            raise TableError(f"model at {corner} printed no {name}")
+        return printed[corner][name]
+
+    lines = ["| Line | tt (dB) | slow (dB) | fast (dB) |", "|---|---|---|---|"]
+    sums = dict.fromkeys(CORNERS, 0.0)
+    for name, about in BUDGET:
+        cells = []
+        for corner in CORNERS:
+            value = pick(corner, f"budget_{name}_db")
+            sums[corner] += value
+            cells.append(f"{value:.3f}")
+        lines.append(f"| {about} | " + " | ".join(cells) + " |")
+    lines.append("| sum of the lines | " + " | ".join(f"{sums[c]:.3f}" for c in CORNERS) + " |")
+    lines.append("| model network, small signal | "
+                 + " | ".join(f"{pick(c, 'budget_total_db'):.3f}" for c in CORNERS) + " |")
+    lines.append("| model at 14 dBm (model bench) | "
+                 + " | ".join(f"{pick(c, 'model_il_db'):.3f}" for c in CORNERS) + " |")
+    cells = []
+    for corner in CORNERS:
+        values = measured.get(("tx_il", corner))
+        if not values:
+            raise TableError(f"no tx_il at {corner}")
+        cells.append(f"{values[0]:.3f}")
+    lines.append("| extracted transistors at 14 dBm (tx bench) | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def power_table(run):
+    model = {corner: read_printed(run, "model", corner) for corner in CORNERS}
+    comp = {corner: read_printed(run, "comp", corner) for corner in CORNERS}
+    rows = [("power limit, peak ANT voltage (V)", model, "v_limit_v"),
+            ("power limit, delivered into 50 Ohm (dBm)", model, "p_limit_dbm"),
+            ("output P0.1dB (dBm)", comp, "p01db_dbm")]
+    lines = ["| Model figure | tt | slow | fast |", "|---|---|---|---|"]
+    for about, source, name in rows:
+        cells = []
+        for corner in CORNERS:
+            if name not in source[corner]:
+                raise TableError(f"no {name} at {corner}")
+            cells.append(f"{source[corner][name]:.2f}")
+        lines.append(f"| {about} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 # OUTPUT
 
 def replace_block(path, name, text):
@@ -158,6 +221,8 @@ def main(argv=None):
         for path in (args.readme, args.datasheet):
             replace_block(path, "rows", rows)
         replace_block(args.datasheet, "return loss", match)
+        replace_block(args.datasheet, "budget", budget_table(args.run))
+        replace_block(args.datasheet, "power", power_table(args.run))
     except TableError as error:
         print(f"results_table: error: {error}", file=sys.stderr)
         return 1
