@@ -24,8 +24,9 @@ extracted stacks unless they say otherwise.
      - blocks model agreement
      - The model must take every node's resistors to AC ground from .op and
        .ac block runs at the corner, never from the loss it is compared with.
-     - model_agreement at every corner; the model is not built yet and the row
-       is on the pending list.
+     - model_agreement at every corner. The model's network carries every
+       resistor as a conductance from the block runs, and its resistor line
+       is 0.19 to 0.25 dB of the TX loss (datasheet, TX loss budget).
    * - 2
      - A free-running sequencer at 26 MHz takes 9 to 15 uA, and d_cosim logic
        draws no supply current, so the idle figure would have passed falsely.
@@ -142,11 +143,12 @@ extracted stacks unless they say otherwise.
    * - 14
      - The 40 nH inductor resonates the ANT capacitance near 730 MHz.
      - costs 0.05 dB and 7 dB of return loss
-     - The match bench reads 1.92 pF at ANT in TX mode at tt on the extracted
-       stacks, which resonates with 16.3 nH at 900 MHz. We took 16 nH with a Q
-       of 30, one value in spice/match.spice that every bench and the model
-       read. At tt the small-signal TX loss went from 0.724 dB (40 nH) to
-       0.652 dB, and the TX return loss from 14.7 dB to 24.7 dB.
+     - The match bench reads the capacitance at ANT in TX mode on the
+       extracted stacks. It was 1.92 pF at tt (16.3 nH), and 2.05 pF (15.2 nH)
+       once the TX well capacitor of row 15 was added. spice/match.spice holds
+       15 nH with a Q of 30, one value that every bench and the model read. At
+       tt the small-signal TX loss went from 0.724 dB (40 nH) to 0.661 dB, and
+       the TX return loss from 14.7 dB to 23.8 dB.
      - the match bench at every corner (return loss at TX, RX and ANT),
        tx_il and rx_il.
    * - 15
@@ -157,8 +159,9 @@ extracted stacks unless they say otherwise.
        stack's deep n-well to substrate, at 18.6 dBm delivered at tt and
        17.5 dBm at slow. A 450 fF MIM from the TX deep n-well to VSS moved
        the limit to 21.2 and 20.3 dBm, set by b1 to the deep n-well.
-     - the recorded power sweep (make power-sweep); p01db_stretch from the
-       model, not built yet.
+     - the recorded power sweep (make power-sweep, 21.25 dBm at tt and
+       20.34 dBm at slow with 15 nH), p01db_stretch from the model, and the
+       row junctions_vswr_low_supply, which the same capacitor made pass.
    * - 16
      - In RX mode the off TX stack passes about 2% of the received power into
        a 50 Ohm PA port.
@@ -191,14 +194,18 @@ extracted stacks unless they say otherwise.
    * - 20
      - The model's power limit had no source at each corner.
      - blocks comp and model agreement
-     - Not fixed yet. The model bench is to find the limit in its own block
-       runs.
-     - p01db_stretch and the model bench, not built yet.
+     - The model bench finds the limit at each corner from the stacks' .op
+       levels and .ac transfers from ANT to every junction. Because the
+       transistor sweep found a TX well junction first, the limit takes in
+       every junction in TX mode, not only the off RX stack's. The model's
+       limit is 0.49 dB (tt) and 0.48 dB (slow) under the sweep's.
+     - p01db_stretch (comp bench) and the model bench at every corner, and
+       the recorded power sweep.
    * - 21
      - Work on extracted stacks had been asked for before the stacks were
        drawn.
      - order of the work
      - The stacks were drawn and the junction rows closed on them first. The
        inductor and the power sweep go with the model.
-     - the order of the work itself; rows 14, 15 and 20 stay open.
+     - the order of the work itself.
 

@@ -154,6 +154,16 @@ time on four cores.
 | reltol 1e-4 | 0.7294 | -71.02 | 44.272 | 1.1660 | 0.16437 | 25 |
 | late window: 236 to 240 ns | 0.7296 | -70.96 | 44.272 | 1.1641 | 0.16406 | 33 |
 
+The same target on the final design (TX well capacitor, 15 nH inductor), 62 s
+of wall time on three cores:
+
+| Run | il_db | hd3_dbc | iso_db | off_margin_v | on_forward_v | junction_margin_v | CPU s |
+|---|---|---|---|---|---|---|---|
+| bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-3 | 0.6668 | -77.44 | 44.209 | 1.1602 | -0.15241 | 0.15241 | 28 |
+| half step: 2 ps, 1 ps in the window | 0.6667 (-0.0001) | -77.418 (+0.0220) | 44.209 (+0.0000) | 1.1601 (-0.0001) | -0.15232 (+0.0001) | 0.15232 (-0.0001) | 39 |
+| reltol 1e-4 | 0.6668 (+0.0000) | -77.489 (-0.0490) | 44.209 (+0.0000) | 1.1622 (+0.0020) | -0.15266 (-0.0003) | 0.15266 (+0.0003) | 26 |
+| late window: 236 to 240 ns | 0.6669 (+0.0001) | -77.42 (+0.0200) | 44.209 (+0.0000) | 1.1601 (-0.0001) | -0.15209 (+0.0003) | 0.15209 (-0.0003) | 37 |
+
 Every shift is within the bounds we hold (IL 0.01 dB, HD3 3 dB, junction
 figures 5 mV). The same target on the schematic stacks with the kit's pw2dn
 card had moved on_forward_v by 0.100 V with half the step, which is the
