@@ -47,11 +47,15 @@ alter rmatch = 1m
 ac lin 1 0.9e9 0.9e9
 let rl_ant_tx = -db(2 * v(ant) - 1)
 echo "rl_ant_tx_db = $&rl_ant_tx"
+set worst = "$&rl_ant_tx"
 alter @vant[acmag] = 0
 alter @vtx[acmag] = 1
 ac lin 1 0.9e9 0.9e9
 let rl_tx = -db(2 * v(tx) - 1)
 echo "rl_tx_db = $&rl_tx"
+if rl_tx lt $worst
+  set worst = "$&rl_tx"
+end
 let tx_il = -db(2 * v(ant))
 echo "tx_il_ss_db = $&tx_il"
 
@@ -75,6 +79,9 @@ alter @vrx[acmag] = 1
 ac lin 1 0.9e9 0.9e9
 let rl_rx = -db(2 * v(rx) - 1)
 echo "rl_rx_db = $&rl_rx"
+if rl_rx lt $worst
+  set worst = "$&rl_rx"
+end
 alter @vrx[acmag] = 0
 alter @vant[acmag] = 1
 ac lin 1 0.9e9 0.9e9
@@ -82,6 +89,13 @@ let rl_ant_rx = -db(2 * v(ant) - 1)
 echo "rl_ant_rx_db = $&rl_ant_rx"
 let rx_il = -db(2 * v(rx))
 echo "rx_il_ss_db = $&rx_il"
+
+* LEAST RETURN LOSS
+* Each ac run is a plot of its own, so the figures travel as variables.
+if rl_ant_rx lt $worst
+  set worst = "$&rl_ant_rx"
+end
+echo "rl_worst_db = $worst"
 
 * RECORD, RX MODE
 ac lin 61 0.6e9 1.2e9

@@ -142,25 +142,28 @@ the longest run.
 ## Crossing runs
 
 The shortest benches were run once outside CI at crossings of the
-specification's ranges, on the extracted stacks, from a configuration that adds
-four corners to signoff/antsw.toml and is not committed: slow devices cold (ss,
-1.62 V, -20 C, res and cap high), fast devices hot at low supply (ff, 1.62 V,
-85 C, res and cap low), and passives against transistors (ss devices at 1.62 V
-and 85 C with res and cap low, ff devices at 1.98 V and -20 C with res and cap
-high). Each was `signoff sim` of tx, rx, stress and chip at that corner, stress
-at 1.98 V. Every row held.
+specification's ranges, on the final design with extracted stacks, from a
+configuration that adds four corners to signoff/antsw.toml and is not
+committed: slow devices cold (ss, 1.62 V, -20 C, res and cap high), fast
+devices hot at low supply (ff, 1.62 V, 85 C, res and cap low), and passives
+against transistors (ss devices at 1.62 V and 85 C with res and cap low, ff
+devices at 1.98 V and -20 C with res and cap high). Each was `signoff sim` of
+tx, rx, stress and chip at that corner, stress at 1.98 V and at 1.62 V. Every
+row held.
 
-| Crossing | tx il_db | tx junction_margin_v | rx il_db | stress vds_v | stress vgate_v | stress junction_margin_v | chip settle_us | chip tx_il_db |
+| Crossing | tx il_db | tx junction_margin_v | rx il_db | stress vds_v | stress vgate_v | stress junction_margin_v, 1.98 / 1.62 V | chip settle_us | chip tx_il_db |
 |---|---|---|---|---|---|---|---|---|
-| ss, -20 C | 0.734 | 0.110 | 1.334 | 0.944 | 2.462 | 0.165 | 4.59 | 0.734 |
-| ff, 85 C, 1.62 V | 0.870 | 0.157 | 1.448 | 0.936 | 2.483 | 0.211 | 3.18 | 0.871 |
-| ss, res and cap low | 0.916 | 0.123 | 1.508 | 0.984 | 2.518 | 0.179 | 3.05 | 0.915 |
-| ff, res and cap high | 0.580 | 0.204 | 1.110 | 0.924 | 2.470 | 0.202 | 4.91 | 0.581 |
+| ss, -20 C | 0.675 | 0.098 | 1.102 | 0.972 | 2.474 | 0.149 / 0.091 | 4.59 | 0.675 |
+| ff, 85 C, 1.62 V | 0.811 | 0.145 | 1.244 | 0.961 | 2.495 | 0.200 / 0.142 | 3.18 | 0.813 |
+| ss, res and cap low | 0.836 | 0.111 | 1.279 | 1.017 | 2.534 | 0.163 / 0.105 | 3.05 | 0.835 |
+| ff, res and cap high | 0.535 | 0.194 | 0.895 | 0.944 | 2.481 | 0.188 / 0.131 | 4.91 | 0.535 |
 
-Settling has its least margin with ff devices and high passives at -20 C
-(4.91 us against 5 us), because the end nodes' capacitance and the bias
-resistors are both at their high ends there. The least junction margin is with
-ss devices at -20 C (0.110 V), where the low bias level is lowest.
+The stress columns give the worse of the two supplies. Settling has its least
+margin with ff devices and high passives at -20 C (4.91 us against 5 us),
+because the end nodes' capacitance and the bias resistors are both at their
+high ends there. The least junction margin is with ss devices at -20 C
+(0.098 V in TX, 0.091 V at VSWR 3 and 1.62 V), where the low bias level is
+lowest.
 
 ## Layout
 
@@ -170,7 +173,10 @@ p-well inside the stack's deep n-well, with n-well strips between the p-wells,
 a body ring and taps. The RF path runs down the middle as met3 bars from n1 to
 n4, and each 30 pF capacitor is four MIM units of 61 um. The TX body bootstrap
 capacitors and the RX feed-forward capacitors sit beside the devices they
-serve. Each stack has its own configuration of kind analog
+serve, and a 15 um MIM (about 450 fF) from the TX deep n-well to VSS sits above
+the well resistor. That capacitor lets the deep n-well follow the bodies by
+about half their swing, so that neither the well to substrate junction nor the
+p-well to well junctions go forward below the power limit. Each stack has its own configuration of kind analog
 (signoff/tx_stack.toml and the others), which requires zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, and an
 on-resistance row from a small-signal bench of the stack alone.

@@ -209,3 +209,11 @@ sequencer are not drawn. The stock flow places the sequencer in a 60 x 60 um
 die, with a core of 1,207 um^2 of cells.
 
 ![The three stacks](core.png)
+
+## Crossings
+
+The shortest benches were run once outside CI at crossings of the
+specification's ranges, on the extracted stacks (README, Crossing runs). Every
+row held. The least margins were settle at 4.91 us with ff devices and high
+passives at -20 C, and a junction margin of 0.091 V at VSWR 3 and 1.62 V with
+ss devices at -20 C.
