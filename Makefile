@@ -43,12 +43,13 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fing
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # DATASHEET PLOTS
-# From the last make check's run folder and the committed sweep records
+# From a make check's run folder and the committed sweep records
+RUN ?= build/signoff/antsw
 .PHONY: plots
 plots:
 	test -x build/venv/bin/python || $(PYTHON) -m venv build/venv
 	build/venv/bin/python -m pip install -q matplotlib numpy
-	build/venv/bin/python doc/plots.py
+	build/venv/bin/python doc/plots.py --run $(RUN)
 
 core-png: layout
 	$(PYTHON_EXE) layout/core_png.py build/layout doc/core.png

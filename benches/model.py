@@ -588,7 +588,10 @@ def bench_model(inputs):
     blocks, parameters = model_parameters(inputs, "model")
     vvp = build_model(folder, parameters)
     point = ("tx", incident_amplitude(AVAIL_DBM), 0.0, 0.0, 4, "model_tx.txt")
-    report, _ = run_model(folder, vvp, "tx", [point])
+    mismatched = ("tx", incident_amplitude(AVAIL_DBM), reflection(3.0), 0.0, 4, "model_vswr3.txt")
+    report, stress = run_model(folder, vvp, "tx", [point, mismatched])
+    if "model_vswr3.txt" not in stress:
+        raise BenchError("model printed no stress at VSWR 3")
     model = dict(rfmeasure.measure(folder / "model_tx.txt", F0, AVAIL_DBM, out="v(ant)", iso="rx_b"))
     transistor = tx_path_run(inputs)
     figures = [("il_error_db", abs(model["il_db"] - transistor["il_db"])),
@@ -597,7 +600,9 @@ def bench_model(inputs):
                ("model_iso_db", model["iso_db"]),
                ("transistor_iso_db", transistor["iso_db"]),
                ("model_hd3_dbc", model["hd3_dbc"]),
-               ("transistor_hd3_dbc", transistor["hd3_dbc"])]
+               ("transistor_hd3_dbc", transistor["hd3_dbc"]),
+               ("model_vds_vswr3_v", stress["model_vswr3.txt"]["vds_v"]),
+               ("model_vgate_vswr3_v", stress["model_vswr3.txt"]["vgate_v"])]
     budget = [(f"budget_{name}_db", report[f"budget_{name}_db"]) for name in BUDGET_LINES]
     return figures + parameter_figures(blocks, report) + budget
 

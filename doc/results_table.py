@@ -90,6 +90,8 @@ BUDGET = [
 # FORMATTING
 
 def number(value):
+    if value == int(value) and abs(value) < 1000:
+        return str(int(value))
     magnitude = abs(value)
     if magnitude >= 100:
         return f"{value:.1f}"
