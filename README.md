@@ -88,7 +88,7 @@ stack's own configuration adds the R_on rows under Layout. The idle bench runs
 at tt only, because the specification holds static current at the typical
 corner. The stretch rows are printed and gate nothing.
 
-doc/datasheet.md has the pins, modes and operating conditions, the return
+The [datasheet](doc/datasheet.md) has the pins, modes and operating conditions, the return
 loss, the TX loss budget, power handling and load-pull, switching, static
 current and area, with plots.
 
@@ -278,7 +278,7 @@ from 50.4 dB on the schematic to about 44 dB on the extracted stacks.
 
 ## Bias
 
-Pins, modes and the mode-change sequence are in doc/datasheet.md.
+Pins, modes and the mode-change sequence are in the [datasheet](doc/datasheet.md).
 
 The bodies of every stack return to ground through 10 kOhm. An on TX or shunt
 stack has its drains and sources at the low bias level of about 0.2 V (0.21 V

@@ -7,14 +7,14 @@ LNA, and an RX shunt stack grounds the LNA input whenever TX is on. Each stack
 is three nfet_01v8 devices in deep n-well between two 30 pF MIM blocking
 capacitors, biased by DC-block biasing, so the switch needs no negative rail.
 A break-before-make sequencer, clocked by the radio's 26 MHz reference, orders
-the gate and bias edges. The board adds one 16 nH inductor with a Q of at
+the gate and bias edges. The board adds one 15 nH inductor with a Q of at
 least 30 from ANT to ground.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| ANT | inout | antenna, 50 Ohm, DC-free, 16 nH to ground on the board |
+| ANT | inout | antenna, 50 Ohm, DC-free, 15 nH to ground on the board |
 | TX | input | from the PA, 50 Ohm, DC-free |
 | RX | output | to the LNA, 50 Ohm, DC-free |
 | VDD | supply | 1.62 to 1.98 V |
@@ -54,9 +54,9 @@ The PA may drive only once the switch has settled after tx_en rises, that is
 5 us later. In the chip bench at tt the TX stack starts to conduct 0.29 us
 after its bias edge, while its drains and sources are still at 1.04 V, and the
 off RX stack's ANT-side node has reached only 1.59 V of its 1.8 V. PA power in
-the first microseconds can therefore drive junctions forward. tx_en must fall only after the PA has stopped,
-because the TX stack turns off at once and would face the PA's open-circuit
-swing. In RX mode the PA port must present 50 Ohm (or a PA that is off but
+the first microseconds can therefore drive junctions forward. tx_en must fall
+only after the PA has stopped, because the TX stack turns off at once and
+would face the PA's open-circuit swing. In RX mode the PA port must present 50 Ohm (or a PA that is off but
 terminated), because the off TX stack passes about 2% of the received power
 into it, and the RX loss figures assume that termination.
 
@@ -199,13 +199,13 @@ tt and slow with the available power stepped up from 14 dBm delivered.
 | junction that goes first | TX deep n-well to b1 | TX deep n-well to b1 |
 
 The model's limit is 0.49 dB below the sweep's at tt (20.76 against
-21.25 dBm) and 0.48 dB below at slow (19.86 against 20.34 dBm), because it
-adds the DC level and the carrier swing of each junction linearly and leaves
-out the harmonics. Both set the limit by the same junction kind, a TX stack
-well. At the limit the loss itself has grown by only 0.014 dB at tt and 0.031 dB
-at slow, so we give P0.1dB as the model's figure, which is set by the junction
-and not by compression of the loss. At slow it is 20.1 dBm against the 20 dBm stretch
-row. Above the limit the switch still passes power (the loss grows by 0.1 dB
+21.25 dBm) and 0.48 dB below at slow (19.86 against 20.34 dBm). The model
+adds each junction's DC level and its carrier swing linearly, with no
+harmonics and capacitances fixed at their bias point, and both find a TX stack
+well junction first. At the limit the loss itself has grown by only 0.014 dB
+at tt and 0.031 dB at slow, so we give P0.1dB as the model's figure, which is
+set by the junction and not by compression of the loss. At slow it is
+20.1 dBm against the 20 dBm stretch row. Above the limit the switch still passes power (the loss grows by 0.1 dB
 only at 23.0 dBm at slow), but a junction conducts, which the specification
 does not allow.
 
@@ -213,10 +213,10 @@ does not allow.
 
 HD3 at 14 dBm delivered is in the performance table (tx bench). Against
 power, the transistor sweep's HD3 rises by about 2.1 dB a dB, from
--78.8 dBc at 14 dBm to -64.1 dBc at 21 dBm delivered at tt. The model's HD3 reads
-3 to 4 dB worse than the transistors at 14 dBm at every corner (model bench),
-because its cubic term is fitted from a transient block run of the TX stack
-and RX side taken together.
+-78.8 dBc at 14 dBm to -64.1 dBc at 21 dBm delivered at tt. The model's HD3
+reads 3.9 to 4.4 dB worse than the transistors at 14 dBm (model bench, every
+corner). No row holds it, and the load-pull HD3 below carries the same
+margin.
 
 ## Load-pull
 
@@ -253,7 +253,7 @@ The idle bench (tt, 1.8 V) simulates the sequencer's synthesised netlist as the
 kit's extracted cells with clk running at 26 MHz, the drivers, the low bias and
 the stacks, and takes the worst of sleep, TX and RX (row idd). The sequencer's
 free-running synchronisers and clock gate take most of it, and the low bias
-about 3 uA.
+about 2.8 uA (the same bench gave 6.21 uA before the low bias was added).
 
 ## Area
 
@@ -266,7 +266,7 @@ about 3 uA.
 
 The core of three stacks is 0.168 mm^2. The drivers, the low bias and the
 sequencer are not drawn. The stock flow places the sequencer in a 60 x 60 um
-die, with a core of 1,207 um^2 of cells.
+die, with 1,220 um^2 of cells besides fill (flow bench, last CI run).
 
 ![The three stacks](core.png)
 

@@ -235,8 +235,9 @@ The change costs 0.005 dB of TX loss at tt and 0.011 V of the on-stack
 junction margin, because the p-well diodes now load the bootstrapped bodies
 against a steadier well. It adds 0.13 pF at ANT (2.051 pF against 1.920 pF
 in the match bench at tt), so the inductor that resonates ANT is now 15.2 nH
-rather than 16.3 nH. We kept the 16 nH of the match and every bench, which
-leaves 25.6 dB of ANT return loss in TX mode against 26.7 dB before. The
+rather than 16.3 nH. With 16 nH still in place, the ANT return loss in TX
+mode was 25.6 dB against 26.7 dB before (the inductor was retuned next, see
+below). The
 rows that the stack moves, after the change (extracted stacks, drivers and low
 bias as schematic):
 
