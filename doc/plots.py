@@ -195,14 +195,14 @@ def main(argv=None):
 
     out = Path(args.out)
     plots = [
-        (plot_frequency, args.run, out / "loss_freq.png"),
-        (plot_mode_change, args.run, out / "mode_change.png"),
-        (plot_power, (args.run, args.sweep), out / "power.png"),
-        (plot_load_pull, args.load_pull, out / "load_pull.png"),
+        (plot_frequency, [args.run], out / "loss_freq.png"),
+        (plot_mode_change, [args.run], out / "mode_change.png"),
+        (plot_power, [args.run, args.sweep], out / "power.png"),
+        (plot_load_pull, [args.load_pull], out / "load_pull.png"),
     ]
     try:
-        for plot, source, target in plots:
-            plot(*source, target) if isinstance(source, tuple) else plot(source, target)
+        for plot, sources, target in plots:
+            plot(*sources, target)
             print(f"plots: wrote {target}")
     except RecordError as error:
         print(f"plots: error: {error}", file=sys.stderr)

@@ -110,10 +110,7 @@ module antsw_seq_tb;
     return Isolate;
   endfunction
 
-  function automatic realtime random_delay(input realtime low, input realtime high);
-    int unsigned draw = $random(seed);
-    return low + (high - low) * (draw % 10007) / 10006.0;
-  endfunction
+  `include "antsw_traffic.svh"
 
   task automatic cycles(input int count);
     repeat (count) @(posedge clk);
@@ -383,26 +380,7 @@ module antsw_seq_tb;
     restart("RX to isolate, RX again in the dead time", 0, 0, 0, 1, 0, Receive);
 
     // Random traffic with safety checks throughout.
-    case_name = "random traffic";
-    for (int step = 0; step < 400; step++) begin
-      int unsigned pick;
-      pick = $unsigned($random(seed)) % 16;
-      #(random_delay(1.0, 700.0));
-      case (pick)
-        0, 1, 2, 3: tx_en = ~tx_en;
-        4, 5, 6, 7: rx_en = ~rx_en;
-        8, 9:       sleep = ~sleep;
-        10: begin
-          rst_n = 1'b0;
-          #(random_delay(1.0, 100.0));
-          rst_n = 1'b1;
-        end
-        default: begin
-          tx_en = $random(seed);
-          rx_en = $random(seed);
-        end
-      endcase
-    end
+    random_traffic(400);
     sleep = 1'b0;
     cycles(LatencyCycles + 8 + 2);
     settle(expected_mode());

@@ -11,7 +11,7 @@ rm -f "$build/antsw_seq_tb.vvp" "$build/antsw_seq_tb.log" "$build/antsw_model_tb
 
 # COMPILE
 # The kit's clock gate model is read in place, as a library.
-if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s antsw_seq_tb \
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I tb -s antsw_seq_tb \
     -o "$build/antsw_seq_tb.vvp" \
     rtl/antsw_seq.sv tb/antsw_seq_tb.sv \
     -l "$cells/primitives.v" -l "$cells/sky130_fd_sc_hd.v"; then
@@ -31,7 +31,7 @@ fi
 # MODEL BENCH
 # The sequencer drives the switch model, whose parameters are the committed
 # tt set in rtl/antsw_model_tt.svh.
-if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I rtl -s antsw_model_tb \
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I rtl -I tb -s antsw_model_tb \
     -o "$build/antsw_model_tb.vvp" \
     rtl/antsw_seq.sv rtl/antsw_model.sv tb/antsw_model_tb.sv \
     -l "$cells/primitives.v" -l "$cells/sky130_fd_sc_hd.v"; then
