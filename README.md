@@ -162,21 +162,21 @@ about its CPU time.
 
 | Bench | One run (s) | Runs in CI |
 |---|---|---|
-| tx | 12 to 13 | 3 |
+| tx | 12 | 3 |
 | rx | about 1 | 3, and 3 more for the RX driver fault |
 | match | about 1 | 3 |
-| stress (four phases) | 43 to 50 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
-| chip | 46 to 51 | 3 |
-| idle | 354 | 1 |
-| model | 29 to 30 | 3 |
-| comp | 21 to 22 | 3 |
-| seq (both logic benches) | 29 | 1, and 1 more for the dead-time fault |
-| flow | 86 | 1 |
+| stress (four phases) | 38 to 42 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
+| chip | 37 to 38 | 3 |
+| idle | 283 | 1 |
+| model | 23 to 25 | 3 |
+| comp | 20 to 21 | 3 |
+| seq (both logic benches) | 25 | 1, and 1 more for the dead-time fault |
+| flow | 74 | 1 |
 | lowbias_loop, lowbias_startup | about 1 | 3 each |
 | stack_ron (each stack) | about 1 | 3 each |
 
-The whole CI (.ci/run) took 622 s from a clean clone. signoff's spec check of
-signoff/antsw.toml took 433 s and its fault check 108 s. The idle bench, which
+The whole CI (.ci/run) took 539 s from a clean clone. signoff's spec check of
+signoff/antsw.toml took 347 s and its fault check 107 s. The idle bench, which
 simulates the sequencer's cells as transistors at 26 MHz for 18 us, is still
 the longest run.
 
