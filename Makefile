@@ -28,7 +28,7 @@ layout: $(STACKS:%=build/layout/%.gds)
 
 # Magic loads a cell from disk before drawing it, so a stale unit of an earlier
 # build would stay under the new geometry. Each run starts without them.
-build/layout/%.gds: layout/stacks.tcl
+build/layout/%.gds: layout/stacks.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f build/layout/$*.mag build/layout/$*_*.mag
 	STACK=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/stacks.tcl > build/layout/$*.log 2>&1
