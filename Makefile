@@ -24,7 +24,7 @@ build/netlist:
 # One Magic run for each stack; see layout/stacks.tcl for why.
 STACKS := tx_stack rx_stack shunt_stack
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(STACKS:%=build/layout/%.gds)
+layout: $(STACKS:%=build/layout/%.gds) build/layout/driver.gds
 
 # Magic loads a cell from disk before drawing it, so a stale unit of an earlier
 # build would stay under the new geometry. Each run starts without them.
@@ -32,6 +32,14 @@ build/layout/%.gds: layout/stacks.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f build/layout/$*.mag build/layout/$*_*.mag
 	STACK=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/stacks.tcl > build/layout/$*.log 2>&1
+	test -s $@
+
+# The driver in a Magic run of its own too (a second GDS of one run loses kit
+# markers, doc/failures.md); this rule takes precedence over the stacks' pattern.
+build/layout/driver.gds: layout/driver.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f build/layout/driver.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/driver.tcl > build/layout/driver.log 2>&1
 	test -s $@
 
 # Simulated stack netlists: Magic's extraction with its parallel fingers merged

@@ -6,6 +6,9 @@ S {}
 E {}
 T {INPUT INVERTER} 0 -200 0 0 0.3 0.3 {}
 T {minimum size, so the sequencer sees about 2 fF} 0 -170 0 0 0.2 0.2 {}
+T {M3, M4: ad, as, pd and ps of the drawn fingers (layout/driver.tcl):
+0.33 um between gates, 0.31 um at the outer source strips,
+rather than the symbol's 0.29 um per um of width} 480 -130 0 0 0.2 0.2 {}
 T {OUTPUT INVERTER} 300 -200 0 0 0.3 0.3 {}
 T {about 200 Ohm each way, under 1% of the 20 kOhm bias resistors.
 The pull-down returns to low: VSS on gate lines, the low bias on bias lines} 300 -170 0 0 0.2 0.2 {}
@@ -24,8 +27,8 @@ C {lab_pin.sym} 120 -30 0 1 {name=l5 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 120 30 0 1 {name=l6 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 120 60 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 90 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M3 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M4 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M3 L=0.15 W=8 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M4 L=0.15 W=4 nf=2 ad=0.66 as=1.24 pd=4.66 ps=9.24 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 380 -60 0 0 {name=l9 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 380 60 0 0 {name=l10 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 420 -90 0 1 {name=l11 sig_type=std_logic lab=vdd}
