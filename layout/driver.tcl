@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # rail along the bottom edge, both met1 over the full width, so that the hard
 # macro stacks six cells in a column, every other one flipped, with shared rails.
 # Left column: the input inverter (M1, M2). Right column: the output inverter
-# (M3 four fingers, M4 two fingers), whose sources go to low on met2.
+# (M3 and M4), whose NMOS sources go to low on met2.
 # Each device is a kit generator cell with its own guard ring: n-taps to vdd in
 # the n-well, p-taps to vss under the NMOS. in reaches the left edge on met2,
 # out and low the right edge.
@@ -33,21 +33,25 @@ proc strip {x ylo yhi {y0 0} {y1 0}} {
     }
 }
 
-proc draw_driver {name} {
+# nfp, nfn: fingers of 2 um of the output PMOS and NMOS, both even
+proc draw_driver {name nfp nfn} {
     load $name
     select top cell
     erase *
     set ::gen_count 0
 
+    # Output devices centred on xo, their rings 0.4 um clear of the input inverter's
     set H 9.2
-    set W 6.7
     set xi 1.4
-    set xo 4.6
+    set hp [expr {$nfp * 0.24}]
+    set hn [expr {$nfn * 0.24}]
+    set xo [expr {$xi + 2.37 + $hp}]
+    set W [expr {$xo + $hp + 1.1}]
 
     set m1 [gen_cell $name sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 m 1 topc 0 botc 1]
     set m2 [gen_cell $name sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 nf 1 m 1 topc 1 botc 0]
-    set m3 [gen_cell $name sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 4 m 1]
-    set m4 [gen_cell $name sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 2 m 1]
+    set m3 [gen_cell $name sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf $nfp m 1]
+    set m4 [gen_cell $name sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf $nfn m 1]
 
     # DEVICES
     # Guard ring centre lines 0.5 um inside the top and bottom edges
@@ -61,19 +65,21 @@ proc draw_driver {name} {
     place $m4 "" $xo $yn4
 
     # one n-well over both PMOS rings, up to the top edge where a flipped neighbour's joins it
-    rect nwell [expr {$xi - 1.055}] [expr {$yp3 - 2.095}] [expr {$xo + 1.795}] $H
+    rect nwell [expr {$xi - 1.055}] [expr {$yp3 - 2.095}] [expr {$xo + $hp + 0.835}] $H
 
     # RAILS
     rect m1 0 [expr {$H - 0.75}] $W $H
     rect m1 0 0 $W 0.75
     set yt [expr {$H - 0.5}]
     ringtap [expr {$xi - 0.6}] [expr {$xi + 0.6}] $yt
-    ringtap [expr {$xo - 1.3}] [expr {$xo - 1.15}] $yt
-    ringtap [expr {$xo - 0.75}] [expr {$xo - 0.25}] $yt
-    ringtap [expr {$xo + 0.25}] [expr {$xo + 0.75}] $yt
-    ringtap [expr {$xo + 1.15}] [expr {$xo + 1.3}] $yt
+    ringtap [expr {$xo - $hp - 0.34}] [expr {$xo - $hp - 0.19}] $yt
+    for {set s 0} {$s < $nfp} {incr s 2} {
+        set x [expr {$xo - $hp + 0.48 * $s}]
+        ringtap [expr {$x + 0.21}] [expr {$x + 0.71}] $yt
+    }
+    ringtap [expr {$xo + $hp + 0.19}] [expr {$xo + $hp + 0.34}] $yt
     ringtap [expr {$xi - 0.6}] [expr {$xi + 0.6}] 0.5
-    ringtap [expr {$xo - 0.9}] [expr {$xo + 0.9}] 0.5
+    ringtap [expr {$xo - $hn - 0.42}] [expr {$xo + $hn + 0.42}] 0.5
     portlabel vdd metal1 0 [expr {$H - 0.75}] 0.5 $H 3
     portlabel vss metal1 0 0 0.5 0.75 4
 
@@ -96,43 +102,51 @@ proc draw_driver {name} {
     portlabel in metal2 0 [expr {$yc - 0.15}] 0.3 [expr {$yc + 0.15}] 1
 
     # OUTPUT INVERTER
-    # Gate: bars over the alternating gate contacts above and below each device,
-    # joined by a metal1 spine on the left that takes inb
-    set xs [expr {$xo - 1.385}]
+    # Gate contacts sit below even fingers and above odd ones. Bars over them
+    # join at a metal1 spine on the left that takes inb.
+    set xs [expr {$xo - $hp - 0.425}]
+    set top_p [expr {$xo + $hp - 0.24 + 0.145}]
+    set bottom_p [expr {$xo + $hp - 0.72 + 0.145}]
+    set top_n [expr {$xo + $hn - 0.24 + 0.145}]
+    set bottom_n [expr {$xo + $hn - 0.72 + 0.145}]
     rect m1 [expr {$xs - 0.115}] [expr {$yn4 - 1.39}] [expr {$xs + 0.115}] [expr {$yp3 + 1.435}]
-    rect m1 [expr {$xs - 0.115}] [expr {$yp3 + 1.205}] [expr {$xo + 0.865}] [expr {$yp3 + 1.435}]
-    rect m1 [expr {$xs - 0.115}] [expr {$yp3 - 1.435}] [expr {$xo + 0.385}] [expr {$yp3 - 1.205}]
-    rect m1 [expr {$xs - 0.115}] [expr {$yn4 + 1.16}] [expr {$xo + 0.385}] [expr {$yn4 + 1.39}]
-    rect m1 [expr {$xs - 0.115}] [expr {$yn4 - 1.39}] [expr {$xo - 0.095}] [expr {$yn4 - 1.16}]
+    rect m1 [expr {$xs - 0.115}] [expr {$yp3 + 1.205}] $top_p [expr {$yp3 + 1.435}]
+    rect m1 [expr {$xs - 0.115}] [expr {$yp3 - 1.435}] $bottom_p [expr {$yp3 - 1.205}]
+    rect m1 [expr {$xs - 0.115}] [expr {$yn4 + 1.16}] $top_n [expr {$yn4 + 1.39}]
+    rect m1 [expr {$xs - 0.115}] [expr {$yn4 - 1.39}] $bottom_n [expr {$yn4 - 1.16}]
     via12 $xs $yc
     rect m2 [expr {$xi + 0.075}] [expr {$yc - 0.15}] $xs [expr {$yc + 0.15}]
 
-    # M3: sources up to the vdd rail on met2, drains down to the out bar
-    foreach dx {-0.96 0 0.96} {
-        set x [expr {$xo + $dx}]
-        strip $x [expr {$yp3 - 1.0}] [expr {$yp3 + 1.0}] [expr {$yp3 + 0.1}] [expr {$yp3 + 0.9}]
-        rect m2 [expr {$x - 0.145}] [expr {$yp3 + 0.9}] [expr {$x + 0.145}] [expr {$H - 0.4}]
-        rect via1 [expr {$x - 0.13}] [expr {$H - 0.7}] [expr {$x + 0.13}] [expr {$H - 0.44}]
-    }
-    foreach dx {-0.48 0.48} {
-        set x [expr {$xo + $dx}]
-        strip $x [expr {$yp3 - 1.0}] [expr {$yp3 + 1.0}] [expr {$yp3 - 0.9}] [expr {$yp3 - 0.1}]
-        rect m2 [expr {$x - 0.145}] [expr {$yc - 0.15}] [expr {$x + 0.145}] [expr {$yp3 - 0.9}]
+    # M3: sources (even strips) up to the vdd rail on met2, drains down to the out bar
+    for {set s 0} {$s <= $nfp} {incr s} {
+        set x [expr {$xo - $hp + 0.48 * $s}]
+        if {$s % 2 == 0} {
+            strip $x [expr {$yp3 - 1.0}] [expr {$yp3 + 1.0}] [expr {$yp3 + 0.1}] [expr {$yp3 + 0.9}]
+            rect m2 [expr {$x - 0.145}] [expr {$yp3 + 0.9}] [expr {$x + 0.145}] [expr {$H - 0.4}]
+            rect via1 [expr {$x - 0.13}] [expr {$H - 0.7}] [expr {$x + 0.13}] [expr {$H - 0.44}]
+        } else {
+            strip $x [expr {$yp3 - 1.0}] [expr {$yp3 + 1.0}] [expr {$yp3 - 0.9}] [expr {$yp3 - 0.1}]
+            rect m2 [expr {$x - 0.145}] [expr {$yc - 0.15}] [expr {$x + 0.145}] [expr {$yp3 - 0.9}]
+        }
     }
 
-    # M4: drain up to the out bar, sources down to the low bar
-    strip $xo [expr {$yn4 - 1.0}] [expr {$yn4 + 1.0}] [expr {$yn4 + 0.1}] [expr {$yn4 + 0.9}]
-    rect m2 [expr {$xo - 0.145}] [expr {$yn4 + 0.9}] [expr {$xo + 0.145}] [expr {$yc + 0.15}]
+    # M4: drains (odd strips) up to the out bar, sources down to the low bar
     set yl 1.15
-    foreach dx {-0.48 0.48} {
-        set x [expr {$xo + $dx}]
-        strip $x [expr {$yn4 - 1.0}] [expr {$yn4 + 1.0}] [expr {$yn4 - 0.9}] [expr {$yn4 - 0.1}]
-        rect m2 [expr {$x - 0.145}] [expr {$yl - 0.15}] [expr {$x + 0.145}] [expr {$yn4 - 0.9}]
+    for {set s 0} {$s <= $nfn} {incr s} {
+        set x [expr {$xo - $hn + 0.48 * $s}]
+        if {$s % 2 == 1} {
+            strip $x [expr {$yn4 - 1.0}] [expr {$yn4 + 1.0}] [expr {$yn4 + 0.1}] [expr {$yn4 + 0.9}]
+            rect m2 [expr {$x - 0.145}] [expr {$yn4 + 0.9}] [expr {$x + 0.145}] [expr {$yc + 0.15}]
+        } else {
+            strip $x [expr {$yn4 - 1.0}] [expr {$yn4 + 1.0}] [expr {$yn4 - 0.9}] [expr {$yn4 - 0.1}]
+            rect m2 [expr {$x - 0.145}] [expr {$yl - 0.15}] [expr {$x + 0.145}] [expr {$yn4 - 0.9}]
+        }
     }
 
     # out and low bars to the right edge
-    rect m2 [expr {$xo - 0.625}] [expr {$yc - 0.15}] $W [expr {$yc + 0.15}]
-    rect m2 [expr {$xo - 0.625}] [expr {$yl - 0.15}] $W [expr {$yl + 0.15}]
+    set first [expr {min($xo - $hp + 0.48, $xo - $hn + 0.48)}]
+    rect m2 [expr {$first - 0.145}] [expr {$yc - 0.15}] $W [expr {$yc + 0.15}]
+    rect m2 [expr {$xo - $hn - 0.145}] [expr {$yl - 0.15}] $W [expr {$yl + 0.15}]
     portlabel out metal2 [expr {$W - 0.3}] [expr {$yc - 0.15}] $W [expr {$yc + 0.15}] 2
     portlabel low metal2 [expr {$W - 0.3}] [expr {$yl - 0.15}] $W [expr {$yl + 0.15}] 5
 
@@ -141,6 +155,6 @@ proc draw_driver {name} {
     puts "DRIVER $name bbox [box values]"
 }
 
-draw_driver driver
+draw_driver driver 14 6
 gds write driver.gds
 quit -noprompt

@@ -10,7 +10,9 @@ T {M3, M4: ad, as, pd and ps of the drawn fingers (layout/driver.tcl):
 0.33 um between gates, 0.31 um at the outer source strips,
 rather than the symbol's 0.29 um per um of width} 480 -130 0 0 0.2 0.2 {}
 T {OUTPUT INVERTER} 300 -200 0 0 0.3 0.3 {}
-T {about 200 Ohm each way, under 1% of the 20 kOhm bias resistors.
+T {At 14 dBm the on TX stack's gates push up to 0.53 mA of RF into the TX gate
+driver, so the output must stay under 180 Ohm to keep its drain junction within
+0.1 V of forward: 28 um pull-up (about 150 Ohm at slow), 12 um pull-down.
 The pull-down returns to low: VSS on gate lines, the low bias on bias lines} 300 -170 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -100 0 0 {name=p1 lab=in}
 C {opin.sym} -150 -60 0 0 {name=p2 lab=out}
@@ -27,8 +29,8 @@ C {lab_pin.sym} 120 -30 0 1 {name=l5 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 120 30 0 1 {name=l6 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 120 60 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 90 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M3 L=0.15 W=8 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M4 L=0.15 W=4 nf=2 ad=0.66 as=1.24 pd=4.66 ps=9.24 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M3 L=0.15 W=28 nf=14 ad=4.62 as=5.2 pd=32.62 ps=37.2 nrd=0.0104 nrs=0.0104 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M4 L=0.15 W=12 nf=6 ad=1.98 as=2.56 pd=13.98 ps=18.56 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 380 -60 0 0 {name=l9 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 380 60 0 0 {name=l10 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 420 -90 0 1 {name=l11 sig_type=std_logic lab=vdd}
