@@ -24,7 +24,7 @@ build/netlist:
 # One Magic run for each stack; see layout/stacks.tcl for why.
 STACKS := tx_stack rx_stack shunt_stack
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(STACKS:%=build/layout/%.gds)
+layout: $(STACKS:%=build/layout/%.gds) build/layout/lowbias.gds
 
 # Magic loads a cell from disk before drawing it, so a stale unit of an earlier
 # build would stay under the new geometry. Each run starts without them.
@@ -32,6 +32,13 @@ build/layout/%.gds: layout/stacks.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f build/layout/$*.mag build/layout/$*_*.mag
 	STACK=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/stacks.tcl > build/layout/$*.log 2>&1
+	test -s $@
+
+# The low bias in a Magic run of its own too, so no kit cell is written into a second GDS
+build/layout/lowbias.gds: layout/lowbias.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f build/layout/lowbias.mag build/layout/lowbias_*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lowbias.tcl > build/layout/lowbias.log 2>&1
 	test -s $@
 
 # Simulated stack netlists: Magic's extraction with its parallel fingers merged

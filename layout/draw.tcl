@@ -32,6 +32,26 @@ proc place {cell orient x y} {
     }
 }
 
+# Via with the kit's enclosures centred on x y: via1, via2 or via3
+proc via {kind x y} {
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $kind]
+    setbox [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
+}
+
+# Bounding box in um of some paint types in a cell, to wire to a generated device
+proc layer_box {cell types} {
+    set saved [cellname list window]
+    load $cell
+    select top cell
+    select clear
+    select area $types
+    set found [select bbox]
+    select clear
+    load $saved
+    return [lmap value $found {expr {$value / 200.0}}]
+}
+
 # Staggered vias from metal1 up to metal4, rising to the right from x
 proc stack14 {x y1 y2} {
     rect m1 [expr {$x - 0.1}] [expr {$y1 - 0.1}] [expr {$x + 0.5}] [expr {$y2 + 0.1}]

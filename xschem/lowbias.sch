@@ -68,50 +68,56 @@ C {sky130_fd_pr/res_high_po.sym} 1060 -380 0 0 {name=R13 W=0.35 L=240 model=res_
 C {lab_pin.sym} 1060 -410 0 0 {name=l41 sig_type=std_logic lab=rb1}
 C {lab_pin.sym} 1060 -350 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 -380 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {Drawn as 15 equal segments in one array, a dummy at each end} 100 -320 0 0 0.2 0.2 {}
+T {M0, M1 and M7 drawn as 4/1 units, each with its own source and drain,
+in one row M7 M1 M7 M0 M7 M1 M7 between dummies: 0.43, 0.88 and 2.28 uA at tt.
+Single 8/1 and 16/1 devices, in other model bins, gave 0.65 and 1.73 uA} -100 -490 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER} -200 -200 0 0 0.3 0.3 {}
 T {PMOS pair, because the inputs sit at 0.2 V. The tail is twice the reference} -200 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -80 0 0 {name=M1 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -80 0 0 {name=M1 L=1 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -80 0 0 {name=l44 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 -110 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -80 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -50 0 1 {name=l47 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} -100 40 0 0 {name=M2 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -100 40 0 0 {name=M2 L=1 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} -120 40 0 0 {name=l48 sig_type=std_logic lab=ref}
 C {lab_pin.sym} -80 10 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -80 40 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 70 0 1 {name=l51 sig_type=std_logic lab=drive}
-C {sky130_fd_pr/pfet_01v8.sym} 100 40 0 0 {name=M3 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 100 40 0 0 {name=M3 L=1 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 80 40 0 0 {name=l52 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 120 10 0 1 {name=l53 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 40 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 70 0 1 {name=l55 sig_type=std_logic lab=mirror}
-C {sky130_fd_pr/nfet_01v8.sym} 100 180 0 0 {name=M4 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 100 180 0 0 {name=M4 L=2 W=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 80 180 0 0 {name=l56 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 120 150 0 1 {name=l57 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 120 180 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 210 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -100 180 0 0 {name=M5 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} -100 180 0 0 {name=M5 L=2 W=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} -120 180 0 0 {name=l60 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} -80 150 0 1 {name=l61 sig_type=std_logic lab=drive}
 C {lab_pin.sym} -80 180 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 210 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {Pair as 5/1 and mirror as 0.5/2 fingers, each ABBA between dummies} -200 260 0 0 0.2 0.2 {}
 T {SINK AND KEEP-ALIVE} 400 -200 0 0 0.3 0.3 {}
 T {The sink takes the end nodes' charge, about 0.6 mA at the edge, with its gate near 1 V.
 The keep-alive source is the only pull-up, so an undershoot recovers at its current
 over the 270 pF of the bias nodes. At 0.8 uA the TX nodes settled 1.3 us late at tt} 400 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 40 0 0 {name=M6 L=0.15 W=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 40 0 0 {name=M6 L=0.15 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 480 40 0 0 {name=l64 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 520 10 0 1 {name=l65 sig_type=std_logic lab=low}
 C {lab_pin.sym} 520 40 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 70 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 40 0 0 {name=M7 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 40 0 0 {name=M7 L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 680 40 0 0 {name=l68 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 720 10 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 40 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 70 0 1 {name=l71 sig_type=std_logic lab=low}
+T {Two 5/0.15 fingers} 480 100 0 0 0.2 0.2 {}
 T {COMPENSATION} 400 140 0 0 0.3 0.3 {}
 T {10 pF holds the line at RF (0.3 mA through the TX bias resistors, 6 mV).
-0.4 pF and 470 kOhm across the sink: phase margin over 60 degrees at rest in every mode} 400 170 0 0 0.2 0.2 {}
+0.4 pF and 470 kOhm across the sink: phase margin over 55 degrees at rest in every mode, extracted} 400 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 320 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 290 0 0 {name=l72 sig_type=std_logic lab=low}
 C {lab_pin.sym} 500 350 0 0 {name=l73 sig_type=std_logic lab=vss}
@@ -122,3 +128,5 @@ C {lab_pin.sym} 630 320 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 320 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 290 0 0 {name=l77 sig_type=std_logic lab=low}
 C {lab_pin.sym} 800 350 0 0 {name=l78 sig_type=std_logic lab=miller}
+T {Drawn as one long unit of the same area} 460 380 0 0 0.2 0.2 {}
+T {Drawn as two 225 um segments beside the divider} 600 410 0 0 0.2 0.2 {}
