@@ -146,7 +146,7 @@ set ypb [expr {$yring1 + 1.8}]
 # AMPLIFIER AND SINK (p+ ring) AND MIRROR (n-well ring)
 # Left column: the input pair over the NMOS mirror, both ABBA with a dummy at
 # each end. Right column: the PMOS mirror over the sink. The PMOS mirror is
-# common-centroid in units of 4/1: M7 M1 M7 M0 M7 M1 M7 between dummies.
+# in units of 4/1, M1 centred on M0: M7 M1 M7 M0 M7 M1 between dummies.
 set xleft 4.0
 set xright 46.5
 set xjdrive 5.0
@@ -183,7 +183,7 @@ lassign [layer_box $plvt pdiff,pdiffc] - - - top
 set m0 {vdd pb pb}
 set m1 {vdd tail pb}
 set m7 {vdd low pb}
-set p1 [finger_row $plvt 27.0 [expr {$ytop - $top}] 2.0 [list $dummy $m7 $m1 $m7 $m0 $m7 $m1 $m7 $dummy] \
+set p1 [finger_row $plvt 27.0 [expr {$ytop - $top}] 2.0 [list $dummy $m7 $m1 $m7 $m0 $m7 $m1 $dummy] \
     {vdd tail low pb} {pb vdd}]
 set ptop [expr {[dict get $p1 above,pb] + 0.8}]
 

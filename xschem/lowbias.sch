@@ -70,7 +70,8 @@ C {lab_pin.sym} 1060 -350 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 -380 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {Drawn as 15 equal segments in one array, a dummy at each end} 100 -320 0 0 0.2 0.2 {}
 T {M0, M1 and M7 drawn as 4/1 units, each with its own source and drain,
-in one row M7 M1 M7 M0 M7 M1 M7 between dummies: 0.43, 0.88 and 2.28 uA at tt.
+in one row M7 M1 M7 M0 M7 M1 between dummies. Three units of M7 keep the
+keep-alive near 1.7 uA: four gave 2.28 uA and 0.78 uA more supply current.
 Single 8/1 and 16/1 devices, in other model bins, gave 0.65 and 1.73 uA} -100 -490 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER} -200 -200 0 0 0.3 0.3 {}
 T {PMOS pair, because the inputs sit at 0.2 V. The tail is twice the reference} -200 -170 0 0 0.2 0.2 {}
@@ -109,7 +110,7 @@ C {lab_pin.sym} 480 40 0 0 {name=l64 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 520 10 0 1 {name=l65 sig_type=std_logic lab=low}
 C {lab_pin.sym} 520 40 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 70 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 40 0 0 {name=M7 L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 40 0 0 {name=M7 L=1 W=12 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 680 40 0 0 {name=l68 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 720 10 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 40 0 1 {name=l70 sig_type=std_logic lab=vdd}
