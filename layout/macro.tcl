@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Subcells are read as GDS and written back unchanged, so the kit cells of the
 # sequencer and the stacks' resistor markers keep their layers.
 gds readonly true
-foreach cell {tx_stack rx_stack shunt_stack} {
+foreach cell {tx_stack rx_stack shunt_stack driver lowbias} {
     gds read $cell.gds
 }
 
@@ -11,15 +11,22 @@ foreach cell {tx_stack rx_stack shunt_stack} {
 # Place a cell so that its lower-left corner lands at x y; returns its bbox in
 # um and keeps its orientation and origin for to_macro
 proc place_ll {cell orient x y} {
-    place $cell $orient 0 0
-    set b [box values]
-    select cell
-    delete
-    set ox [expr {$x - [lindex $b 0] / 200.0}]
-    set oy [expr {$y - [lindex $b 1] / 200.0}]
+    load $cell
+    select top cell
+    set b [lmap v [box values] {expr {$v / 200.0}}]
+    load antsw_macro
+    set ::placed($cell) [list $orient 0 0]
+    set xs {}; set ys {}
+    foreach {cx cy} [list [lindex $b 0] [lindex $b 1] [lindex $b 2] [lindex $b 3] [lindex $b 0] [lindex $b 3] [lindex $b 2] [lindex $b 1]] {
+        lassign [to_macro $cell $cx $cy] tx ty
+        lappend xs $tx; lappend ys $ty
+    }
+    set ox [expr {$x - [tcl::mathfunc::min {*}$xs]}]
+    set oy [expr {$y - [tcl::mathfunc::min {*}$ys]}]
     place $cell $orient $ox $oy
     set ::placed($cell) [list $orient $ox $oy]
-    return [lmap v [box values] {expr {$v / 200.0}}]
+    return [list $x $y [expr {$x + [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}] \
+        [expr {$y + [tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]]
 }
 
 # A point of a placed cell in macro um
@@ -117,6 +124,12 @@ proc drop {x line bus} {
     via via2 m2 m3 [expr {$x - 0.2}] [expr {$bus - 0.2}] [expr {$x + 0.2}] [expr {$bus + 0.2}]
 }
 
+# Metal3 from a point down or up to a metal4 line, with via3 there
+proc drop_to {x y line} {
+    rect m3 [expr {$x - 0.4}] [expr {min($line, $y) - 0.4}] [expr {$x + 0.4}] [expr {max($line, $y) + 0.4}]
+    via via3 m3 m4 [expr {$x - 0.2}] [expr {$line - 0.2}] [expr {$x + 0.2}] [expr {$line + 0.2}]
+}
+
 # Bus centre line of a net in macro y, and the x where its bus begins
 proc bus_line {cell net} {
     return [to_macro $cell {*}[label_at $cell $net]]
@@ -152,6 +165,115 @@ foreach {net edge} [list vdd [expr {$width - 4.0}] vss [expr {$width - 1.0}]] {
     set near [expr {min($reach(rx_stack,$net), $reach(shunt_stack,$net))}]
     rect m4 [expr {$near - 0.5}] [expr {$line($net) - 0.5}] [expr {$edge + 0.9}] [expr {$line($net) + 0.5}]
     via via3 m3 m4 [expr {$edge - 0.6}] [expr {$line($net) - 0.3}] [expr {$edge + 0.6}] [expr {$line($net) + 0.3}]
+}
+
+# DIGITAL REGION
+# A strip of metal4 lines, one a net, runs above the TX stack: the drivers'
+# outputs go left to the TX stack's drops and right to the line column.
+set strip_nets {vss vdd low tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias}
+foreach net $strip_nets {
+    set strip($net) [expr {$tx_y1 + 2.5 + 2.0 * [lsearch $strip_nets $net]}]
+}
+set strip_top [expr {$strip(sh_bias) + 0.5}]
+
+set start [lindex [bus_line tx_stack gate] 0]
+set k 0
+foreach {bus net} {gate tx_gate bias tx_bias vdd vdd vss vss} {
+    set x [expr {$start + 3.0 + 2.5 * $k}]
+    drop $x $strip($net) [lindex [bus_line tx_stack $bus] 1]
+    set reach($net) $x
+    incr k
+}
+
+foreach net {rx_gate rx_bias sh_gate sh_bias} {
+    set x $up($net)
+    rect m3 [expr {$x - 0.4}] [expr {$line($net) - 0.4}] [expr {$x + 0.4}] [expr {$strip($net) + 0.4}]
+    via via3 m3 m4 [expr {$x - 0.2}] [expr {$strip($net) - 0.2}] [expr {$x + 0.2}] [expr {$strip($net) + 0.2}]
+    set reach($net) $x
+}
+
+# DRIVERS
+# One row, 4 um apart, in the sequencer's output order. Pads outside each
+# cell take its in, out and low pins (met2) up to metal3.
+set driver_w 11.59
+set pitch [expr {$driver_w + 4.0}]
+set drivers {tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias}
+set row_x0 [expr {$tx_x1 - 3.0 - 6 * $pitch}]
+set row_y0 [expr {$strip_top + 3.0}]
+set k 0
+foreach net $drivers {
+    set x [expr {$row_x0 + $k * $pitch}]
+    set y $row_y0
+    place_ll driver "" $x $y
+
+    set input($net) [list [expr {$x - 0.7}] [expr {$y + 4.45}]]
+    rect m2 [expr {$x - 1.0}] [expr {$y + 4.3}] [expr {$x + 0.3}] [expr {$y + 4.6}]
+    via via2 m2 m3 [expr {$x - 0.9}] [expr {$y + 4.25}] [expr {$x - 0.5}] [expr {$y + 4.65}]
+
+    set xo [expr {$x + $driver_w + 0.6}]
+    rect m2 [expr {$xo - 0.9}] [expr {$y + 4.3}] $xo [expr {$y + 4.6}]
+    via via2 m2 m3 [expr {$xo - 0.2}] [expr {$y + 4.25}] [expr {$xo + 0.2}] [expr {$y + 4.65}]
+    drop_to $xo [expr {$y + 4.45}] $strip($net)
+    set reach($net,driver) $xo
+
+    set low_net [expr {$net eq "tx_bias" || $net eq "sh_bias" ? "low" : "vss"}]
+    set xl [expr {$x + $driver_w + 1.9}]
+    rect m2 [expr {$x + $driver_w - 0.3}] [expr {$y + 1.0}] $xl [expr {$y + 1.3}]
+    via via2 m2 m3 [expr {$xl - 0.2}] [expr {$y + 0.95}] [expr {$xl + 0.2}] [expr {$y + 1.35}]
+    drop_to $xl [expr {$y + 1.15}] $strip($low_net)
+    lappend reach($low_net,driver) $xl
+    incr k
+}
+set row_x1 [expr {$row_x0 + 6 * $pitch - 4.0}]
+
+# rails joined across the row, and down to the strip at its left end
+rect m1 $row_x0 $row_y0 $row_x1 [expr {$row_y0 + 0.75}]
+rect m1 $row_x0 [expr {$row_y0 + 8.45}] $row_x1 [expr {$row_y0 + 9.2}]
+foreach {net yr dx} [list vss [expr {$row_y0 + 0.375}] 2.0 vdd [expr {$row_y0 + 8.825}] 4.0] {
+    set x [expr {$row_x0 - $dx}]
+    rect m1 [expr {$x - 0.3}] [expr {$yr - 0.375}] $row_x0 [expr {$yr + 0.375}]
+    via via1 m1 m2 [expr {$x - 0.2}] [expr {$yr - 0.2}] [expr {$x + 0.2}] [expr {$yr + 0.2}]
+    via via2 m2 m3 [expr {$x - 0.2}] [expr {$yr - 0.2}] [expr {$x + 0.2}] [expr {$yr + 0.2}]
+    drop_to $x $yr $strip($net)
+    lappend reach($net,driver) $x
+}
+
+# LOW BIAS
+# Left of the drivers over the TX stack, its sense pin tied to low at the cell
+set lb [place_ll lowbias "" [expr {$ring + 10.0}] [expr {$strip_top + 3.0}]]
+lassign $lb lb_x0 lb_y0 lb_x1 lb_y1
+set x [expr {$lb_x0 - 2.0}]
+lassign [label_at lowbias low] - ylow
+lassign [label_at lowbias sense] - ysense
+set ylow [expr {$lb_y0 + $ylow}]
+set ysense [expr {$lb_y0 + $ysense}]
+rect m3 [expr {$x - 0.4}] [expr {$ysense - 0.2}] [expr {$lb_x0 + 1.0}] [expr {$ysense + 0.2}]
+rect m3 [expr {$x - 0.4}] [expr {$ylow - 0.2}] [expr {$lb_x0 + 1.0}] [expr {$ylow + 0.2}]
+drop_to $x $ylow $strip(low)
+lappend reach(low,driver) $x
+
+# vss strap (bottom edge) and vdd strap (top edge) down to the strip
+foreach {net y dx} [list vss [expr {$lb_y0 + 1.0}] 4.0 vdd [expr {$lb_y1 - 1.0}] 6.0] {
+    set x [expr {$lb_x0 - $dx}]
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.8}] [expr {$lb_x0 + 1.0}] [expr {$y + 0.8}]
+    via via2 m2 m3 [expr {$x - 0.2}] [expr {$y - 0.5}] [expr {$x + 0.2}] [expr {$y + 0.5}]
+    drop_to $x $y $strip($net)
+    lappend reach($net,driver) $x
+}
+
+# strip lines between the farthest points each net reaches
+foreach net $strip_nets {
+    set points [list]
+    foreach key [array names reach $net] {lappend points $reach($key)}
+    foreach key [array names reach $net,driver] {lappend points {*}$reach($key)}
+    if {$net eq "vss"} {lappend points 1.0}
+    if {$net eq "vdd"} {lappend points 4.0}
+    set x0 [tcl::mathfunc::min {*}$points]
+    set x1 [tcl::mathfunc::max {*}$points]
+    rect m4 [expr {$x0 - 0.5}] [expr {$strip($net) - 0.5}] [expr {$x1 + 0.5}] [expr {$strip($net) + 0.5}]
+}
+foreach {net x} {vss 1.0 vdd 4.0} {
+    via via3 m3 m4 [expr {$x - 0.5}] [expr {$strip($net) - 0.3}] [expr {$x + 0.5}] [expr {$strip($net) + 0.3}]
 }
 
 # SUPPLY RINGS
