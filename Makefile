@@ -6,7 +6,7 @@ LEAVES := tx_stack rx_stack shunt_stack driver lowbias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout merged core-png test clean
-all: netlists layout merged seq-synth seq-cosim
+all: netlists layout merged seq-routed seq-cosim
 
 netlists: $(NETLISTS)
 

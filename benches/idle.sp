@@ -2,7 +2,7 @@
 
 .include spice/antsw.spice
 .include spice/match.spice
-.include build/seq/antsw_seq_cells.spice
+.include build/seq/antsw_seq_routed.spice
 
 vdd vdd 0 {vdd}
 
@@ -10,11 +10,7 @@ vdd vdd 0 {vdd}
 * Sleep until 6 us, TX from 6 us, RX from 12 us. Each mode is measured over the
 * 13 clock periods (500 ns) before the next change, after 5.5 us of settling.
 vclk clk_src 0 pulse(0 {vdd} 7n 1n 1n 18.23n 38.46n)
-rclk clk_src clk_pin 50
-
-* The synthesised netlist has no clock tree, so a kit clock buffer on VDD
-* stands for it and its current is counted
-xclkbuf clk_pin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
+rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 200n 0 201n {vdd})
 rrst rst_src rst_n 100
 vsleep sleep_src 0 pwl(0 {vdd} 6u {vdd} 6.001u 0)

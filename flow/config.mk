@@ -29,6 +29,20 @@ export FAST_LIB_FILES = $(ANTSW_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 
+# PINS
+# The floorplan step runs flow/pins.tcl after it has erased IO_PLACER_V, so
+# the platform's layer for the top and bottom edges is passed on by name.
+export IO_CONSTRAINTS = $(ANTSW_FLOW)/pins.tcl
+export ANTSW_PIN_LAYER = $(IO_PLACER_V)
+
+# CLOCK TREE
+# The flow always runs TritonCTS, which would put a root, leaves and delay
+# buffers on the free clock. It is given the gated clock alone, and
+# flow/post_cts.tcl then sets the tree that the idle current allows.
+export CTS_ARGS = -clk_nets gated_clk -buf_list sky130_fd_sc_hd__clkbuf_1 \
+  -root_buf sky130_fd_sc_hd__clkbuf_1 -delay_buffer_derate 0 -dont_use_dummy_load \
+  -no_insertion_delay
+
 # TIMING REPAIR
 # The flow's own repair after the tree is replaced by flow/post_cts.tcl, which
 # reads the SDC again with the tree built.
