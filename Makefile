@@ -6,7 +6,7 @@ LEAVES := tx_stack rx_stack shunt_stack driver lowbias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout merged core-png test clean
-all: netlists layout merged seq-routed seq-cosim
+all: netlists layout merged seq-routed seq-cosim macro
 
 netlists: $(NETLISTS)
 
@@ -70,6 +70,25 @@ clean:
 	rm -rf build
 
 -include mk/seq.mk
+
+# HARD MACRO
+# The stacks, drivers and low bias as drawn and the sequencer's routed layout
+# from the stock flow, which the seq-routed rule runs
+.PHONY: macro
+macro: build/layout/antsw_macro.gds build/macro/antsw_macro.spice
+
+build/layout/antsw_macro.gds build/layout/antsw_macro.lef &: layout/macro.tcl layout/draw.tcl \
+    $(STACKS:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.gds) $(SEQ_BUILD)/antsw_seq_routed.spice
+	rm -f build/layout/antsw_macro.mag
+	SEQUENCER_GDS=$(CURDIR)/$(SEQ_FLOW)/6_final.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/macro.tcl > build/layout/antsw_macro.log 2>&1
+	test -s build/layout/antsw_macro.gds
+	test -s build/layout/antsw_macro.lef
+
+# LVS netlist: the top assembly without its well diodes and lumped wiring
+build/macro/antsw_macro.spice: spice/antsw.spice $(SEQ_BUILD)/antsw_seq_routed.spice $(NETLISTS) layout/macro_netlist.py
+	mkdir -p build/macro
+	$(PYTHON) layout/macro_netlist.py spice/antsw.spice $(SEQ_BUILD)/antsw_seq_routed.spice $@ $(NETLISTS)
 
 # CHECK
 # Build from source, run the unit tests, then every sign-off configuration.

@@ -16,6 +16,10 @@ export ANTSW_SDC = $(SDC_FILE)
 # builder (ODB-0370), so the resizer is given no other size to swap it for.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dlclkp_4
 
+# The port buffers were clkdlybuf4s15_1, whose layout Magic's full DRC
+# refuses (licon.8a) once the macro places the sequencer.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s*
+
 # CORNERS
 # Slow and fast as sign-off takes them for sky130hd. Synthesis maps with the
 # platform's typical library.

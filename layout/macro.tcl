@@ -6,6 +6,7 @@ gds readonly true
 foreach cell {tx_stack rx_stack shunt_stack driver lowbias} {
     gds read $cell.gds
 }
+gds read $env(SEQUENCER_GDS)
 
 # PLACEMENT
 # Place a cell so that its lower-left corner lands at x y; returns its bbox in
@@ -226,6 +227,59 @@ foreach net $drivers {
 }
 set row_x1 [expr {$row_x0 + 6 * $pitch - 4.0}]
 
+# SEQUENCER
+# Above the driver row. Its outputs (met2, bottom edge) come down to one
+# metal3 track each and across to their driver's input; its inputs (met2, top
+# edge) run up to the macro's top edge as pins. The flow draws its pins on the
+# pin purpose only, which Magic does not take as metal, so each wire runs on
+# through the pin into the flow's own wire behind it.
+# Its left edge is chosen near the row's centre so that no output pin lines up
+# with a driver input, whose wires run on the same metal2 tracks.
+load antsw_seq
+select top cell
+set seq_box [lmap v [box values] {expr {$v / 200.0}}]
+load antsw_macro
+foreach net $drivers {
+    lappend offsets [expr {[lindex [label_at antsw_seq $net] 0] - [lindex $seq_box 0]}]
+}
+set centre [expr {($row_x0 + $row_x0 + 6 * $pitch - 4.0 - [lindex $seq_box 2] + [lindex $seq_box 0]) / 2.0}]
+set best -1
+for {set step -80} {$step <= 80} {incr step} {
+    set x [expr {$centre + 0.1 * $step}]
+    set nearest 1e9
+    foreach offset $offsets {
+        foreach net $drivers {
+            set nearest [expr {min($nearest, abs($x + $offset - [lindex $input($net) 0]))}]
+        }
+    }
+    if {$nearest > $best + 1e-6} {set best $nearest; set seq_x0 $x}
+}
+set seq_y0 [expr {$row_y0 + 9.2 + 9.0}]
+lassign [place_ll antsw_seq "" $seq_x0 $seq_y0] - - seq_x1 seq_y1
+set k 0
+foreach net $drivers {
+    lassign [to_macro antsw_seq {*}[label_at antsw_seq $net]] xp
+    lassign $input($net) xi yi
+    set track [expr {$row_y0 + 9.2 + 1.5 + 1.0 * $k}]
+    rect m2 [expr {$xp - 0.15}] [expr {$track - 0.2}] [expr {$xp + 0.15}] $seq_y0
+    rect m2 [expr {$xp - 0.07}] $seq_y0 [expr {$xp + 0.07}] [expr {$seq_y0 + 0.6}]
+    rect m2 [expr {$xi - 0.15}] [expr {$yi - 0.15}] [expr {$xi + 0.15}] [expr {$track + 0.2}]
+    rect m3 [expr {min($xp, $xi) - 0.2}] [expr {$track - 0.2}] [expr {max($xp, $xi) + 0.2}] [expr {$track + 0.2}]
+    foreach x [list $xp $xi] {
+        rect via2 [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]
+        rect m2 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$track + 0.2}]
+    }
+    incr k
+}
+set index 6
+foreach net {clk rst_n tx_en rx_en sleep} {
+    lassign [to_macro antsw_seq {*}[label_at antsw_seq $net]] xp
+    rect m2 [expr {$xp - 0.07}] [expr {$seq_y1 - 0.6}] [expr {$xp + 0.07}] $seq_y1
+    rect m2 [expr {$xp - 0.15}] $seq_y1 [expr {$xp + 0.15}] $height
+    portlabel $net metal2 [expr {$xp - 0.15}] [expr {$height - 0.5}] [expr {$xp + 0.15}] $height $index
+    incr index
+}
+
 # rails joined across the row, and down to the strip at its left end
 rect m1 $row_x0 $row_y0 $row_x1 [expr {$row_y0 + 0.75}]
 rect m1 $row_x0 [expr {$row_y0 + 8.45}] $row_x1 [expr {$row_y0 + 9.2}]
@@ -237,6 +291,34 @@ foreach {net yr dx} [list vss [expr {$row_y0 + 0.375}] 2.0 vdd [expr {$row_y0 + 
     drop_to $x $yr $strip($net)
     lappend reach($net,driver) $x
 }
+
+# Sequencer supply straps (met5) out to the right of its die and down to the row's rails
+foreach {net label dx rail} [list vdd VDD 3.1 [expr {$row_y0 + 8.825}] vss VSS 4.4 [expr {$row_y0 + 0.375}]] {
+    set x [expr {$row_x1 + $dx}]
+    set ys [lindex [to_macro antsw_seq {*}[label_at antsw_seq $label]] 1]
+    rect m5 [expr {$seq_x1 - 6.0}] [expr {$ys - 0.8}] [expr {$x + 0.8}] [expr {$ys + 0.8}]
+    via via4 m4 m5 [expr {$x - 0.6}] [expr {$ys - 0.6}] [expr {$x + 0.6}] [expr {$ys + 0.6}]
+    via via3 m3 m4 [expr {$x - 0.3}] [expr {$ys - 0.3}] [expr {$x + 0.3}] [expr {$ys + 0.3}]
+    rect m3 [expr {$x - 0.4}] [expr {$rail - 0.4}] [expr {$x + 0.4}] [expr {$ys + 0.4}]
+    via via2 m2 m3 [expr {$x - 0.2}] [expr {$rail - 0.2}] [expr {$x + 0.2}] [expr {$rail + 0.2}]
+    via via1 m1 m2 [expr {$x - 0.2}] [expr {$rail - 0.2}] [expr {$x + 0.2}] [expr {$rail + 0.2}]
+    rect m1 [expr {$row_x1 - 1.0}] [expr {$rail - 0.375}] [expr {$x + 0.3}] [expr {$rail + 0.375}]
+}
+
+# VSS guard ring round the sequencer and the drivers, tied to the row's vss rail
+set g_x0 [expr {$row_x0 - 6.5}]
+set g_x1 [expr {$row_x1 + 6.0}]
+set g_y0 [expr {$row_y0 - 1.5}]
+set g_y1 [expr {$seq_y1 + 1.5}]
+setbox $g_x0 $g_y0 $g_x1 $g_y1
+sky130::subconn_guard_draw
+setbox [expr {$g_x0 + 0.3}] [expr {$g_y0 - 0.085}] [expr {$g_x1 - 0.3}] [expr {$g_y0 + 0.085}]
+sky130::mcon_draw
+foreach x [list [expr {$g_x0 + 1.0}] [expr {$g_x1 - 1.0}]] {
+    rect m1 [expr {$x - 0.3}] [expr {$g_y0 - 0.2}] [expr {$x + 0.3}] [expr {$row_y0 + 0.75}]
+}
+rect m1 [expr {$g_x0 + 0.7}] $row_y0 $row_x0 [expr {$row_y0 + 0.75}]
+rect m1 [expr {$row_x1 + 4.4}] $row_y0 [expr {$g_x1 - 0.7}] [expr {$row_y0 + 0.75}]
 
 # LOW BIAS
 # Left of the drivers over the TX stack, its sense pin tied to low at the cell
@@ -292,11 +374,12 @@ foreach {net inset} {vss 0.0 vdd 3.0} {
         rect via3 $vx $vy [expr {$vx + 1.2}] [expr {$vy + 1.2}]
     }
 }
-portlabel vss metal4 [expr {$width / 2.0 - 1.0}] [expr {$height - 2.0}] [expr {$width / 2.0 + 1.0}] $height 4
-portlabel vdd metal4 [expr {$width / 2.0 - 1.0}] [expr {$height - 5.0}] [expr {$width / 2.0 + 1.0}] [expr {$height - 3.0}] 5
+portlabel vdd metal4 [expr {$width / 2.0 - 1.0}] [expr {$height - 5.0}] [expr {$width / 2.0 + 1.0}] [expr {$height - 3.0}] 4
+portlabel vss metal4 [expr {$width / 2.0 - 1.0}] [expr {$height - 2.0}] [expr {$width / 2.0 + 1.0}] $height 5
 
 select top cell
 save antsw_macro
 puts "MACRO bbox [box values] width $width height $height area [expr {$width * $height}]"
 gds write antsw_macro.gds
+lef write antsw_macro -hide
 quit -noprompt

@@ -6,7 +6,7 @@ ASSEMBLY = "antsw"
 MACRO = "antsw_macro"
 SEQUENCER = "antsw_seq"
 DIGITAL = ["clk", "rst_n", "tx_en", "rx_en", "sleep"]
-SUPPLIES = {"vpwr": "vdd", "vgnd": "vss"}
+SUPPLIES = {"vpwr": "vdd", "vgnd": "vss", "vdd": "vdd", "vss": "vss"}
 
 
 class NetlistError(Exception):
@@ -120,7 +120,7 @@ def sequencer_instance(text, inner):
             nets.append(port)
         else:
             raise NetlistError(f"sequencer port {port} has no net in the macro")
-    missing = [net for net in DIGITAL + sorted(SUPPLIES.values()) if net not in nets]
+    missing = [net for net in DIGITAL + ["vdd", "vss"] if net not in nets]
     if missing:
         raise NetlistError(f"the sequencer has no port for {', '.join(missing)}")
     cells = [line for line in body if line[0].lower() != "c"]

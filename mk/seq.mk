@@ -40,6 +40,10 @@ $(SEQ_BUILD)/antsw_seq_routed.spice: rtl/antsw_seq.sv $(SEQ_FLOW_SOURCES)
 	$(PYTHON) flow/cells_to_spice.py $(SEQ_BUILD)/antsw_seq_routed.json \
 	  $(SEQ_CELLS)/spice/sky130_fd_sc_hd.spice $@ --def $(SEQ_FLOW)/6_final.def \
 	  --spef $(SEQ_FLOW)/6_final.spef --fill 'sky130_fd_sc_hd__fill_*'
+	@missing=$$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $@ | sort -u | \
+	  while read cell; do grep -q "name = \"$$cell\"" signoff/antsw.toml || echo $$cell; done); \
+	if [ -n "$$missing" ]; then \
+	  echo "seq-routed: add to the cell list of signoff/antsw.toml:" $$missing >&2; rm -f $@; exit 1; fi
 
 # D_COSIM VIEW
 $(SEQ_BUILD)/antsw_seq.vvp: rtl/antsw_seq.sv
