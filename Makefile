@@ -85,6 +85,13 @@ build/layout/antsw_macro.gds build/layout/antsw_macro.lef &: layout/macro.tcl la
 	test -s build/layout/antsw_macro.gds
 	test -s build/layout/antsw_macro.lef
 
+# RF strap capacitance for spice/antsw.spice: Magic's flat extraction of the
+# macro against the stacks' own
+.PHONY: strap-caps
+strap-caps: build/layout/antsw_macro.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strap_caps.tcl > build/layout/strap_caps.log 2>&1
+	$(PYTHON) layout/strap_caps.py build/layout/straps
+
 # LVS netlist: the top assembly without its well diodes and lumped wiring
 build/macro/antsw_macro.spice: spice/antsw.spice $(SEQ_BUILD)/antsw_seq_routed.spice $(NETLISTS) layout/macro_netlist.py
 	mkdir -p build/macro

@@ -33,19 +33,29 @@ xwell_tx tx_b1 tx_b2 tx_b3 tx_dnw vss tx_wells
 xwell_rx rx_b1 rx_b2 rx_b3 rx_dnw vss rx_wells
 xwell_sh sh_b1 sh_b2 sh_b3 sh_dnw vss sh_wells
 
-* RF WIRING RESISTANCE
-* Extraction is capacitance only, so the strap resistance of each stack end is
-* put here from the drawn geometry: met4 strap squares at 0.047 Ohm, via3 cuts at
-* 3.41 Ohm in parallel, the capacitor plates feeding from one edge (about
-* 0.03 Ohm), and 0.1 Ohm for the undrawn join of the assembly (a met4 run of
-* about 40 by 20 um). TX ends: 1.0 square, 512 cuts. RX ends: 0.65 and 0.46
-* squares, 296 cuts. Shunt ends: 0.87 and 0.61 squares, 216 cuts.
-rw_tx_a tx tx_a 0.19
-rw_tx_b ant ant_t 0.19
-rw_rx_a ant ant_r 0.18
-rw_rx_b rx rx_a 0.17
-rw_sh_a rx rx_s 0.20
-rw_sh_b sh_b vss 0.18
+* RF WIRING
+* Extraction is capacitance only, so each stack end carries its strap
+* resistance from the drawn geometry: met4 strap squares at 0.047 Ohm, via3
+* cuts at 3.41 Ohm in parallel and the capacitor plates feeding from one edge
+* (about 0.03 Ohm). TX ends: 1.0 square, 512 cuts. RX ends: 0.65 and 0.46
+* squares, 296 cuts. Shunt ends: 0.87 and 0.61 squares, 216 cuts. The macro's
+* met3 joins (layout/macro.tcl, 0.047 Ohm a square) add 1.08 squares from the
+* TX pin to the TX stack, 0.85 from the ANT pin to the TX stack and 0.13 to the
+* RX stack, 0.16 from the RX pin to the RX stack, 1.15 from the RX pin across
+* the RX stack's sheet and the channel to the shunt, and 0.05 from the shunt
+* to the VSS pin above it.
+rw_tx_a tx tx_a 0.14
+rw_tx_b ant ant_t 0.12
+rw_rx_a ant ant_r 0.08
+rw_rx_b rx rx_a 0.07
+rw_sh_a rx rx_s 0.14
+rw_sh_b sh_b vss 0.08
+
+* Capacitance of the macro's RF straps, from Magic's flat extraction of the
+* macro less that of its stacks (make strap-caps)
+cw_tx tx vss 46.5f
+cw_ant ant vss 64.7f
+cw_rx rx vss 86.2f
 
 .ends antsw
 
