@@ -5,7 +5,7 @@ PYTHON ?= python3
 LEAVES := tx_stack rx_stack shunt_stack driver lowbias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout merged core-png test clean
+.PHONY: all netlists layout merged macro-png test clean
 all: netlists layout merged seq-routed seq-cosim macro
 
 netlists: $(NETLISTS)
@@ -60,8 +60,8 @@ plots:
 	build/venv/bin/python -m pip install -q matplotlib numpy
 	build/venv/bin/python doc/plots.py --run $(RUN)
 
-core-png: layout
-	$(PYTHON_EXE) layout/core_png.py build/layout doc/core.png
+macro-png: build/layout/antsw_macro.gds
+	$(PYTHON_EXE) layout/macro_png.py $< doc/macro.png
 
 test:
 	$(PYTHON) -m pytest -q tests

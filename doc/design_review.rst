@@ -6,7 +6,9 @@ specification and the plan, and a second review of the plan followed. Each
 row gives the failing case as found, its severity, what we changed, and the
 run that now covers it. Figures quoted here name their run. Rows 1 to 11 quote
 schematic figures from before the stacks were drawn; rows 12 to 21 quote the
-extracted stacks unless they say otherwise.
+extracted stacks unless they say otherwise. Rows 22 to 32 come from the review
+of the work planned beyond the specification, and a row whose part is not
+built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -208,4 +210,85 @@ extracted stacks unless they say otherwise.
      - The stacks were drawn and the junction rows closed on them first. The
        inductor and the power sweep go with the model.
      - the order of the work itself.
-
+   * - 22
+     - At fast, 1.98 V, 15.4 dBm available and VSWR 10 at 0 degrees, the off
+       RX stack's ANT-side gate to drain peaks at 2.624 V against 2.6 V.
+     - breaks the device limit at VSWR 10
+     - A stress bench at VSWR 10 over eight phases at every corner, and the RX
+       feed-forward capacitors re-sized.
+     - not built yet (signoff/pending).
+   * - 23
+     - With the clock stopped, sleep draws 2.82 uA at tt, nearly all of it the
+       low bias, in the state where the wearable spends its life.
+     - costs battery life
+     - Sleep as shutdown, with the low bias off and its line at VSS.
+     - not built yet (signoff/pending).
+   * - 24
+     - The PA is timed only by the datasheet's conditions, and the TX stack
+       conducts 0.29 us after its bias edge with its nodes still at 1.04 V.
+     - risks junctions in the first burst
+     - A ready output, timed by a count and checked against the last node's
+       settling.
+     - not built yet (signoff/pending).
+   * - 25
+     - Nothing holds TX off while the low bias starts after power-up (12.7 to
+       18.7 us).
+     - risks junctions after power-up
+     - A wake count after reset and after sleep.
+     - not built yet (signoff/pending).
+   * - 26
+     - The settle figure leaves out the bodies, the deep n-wells and the
+       low-bias line.
+     - weakens settle and ready
+     - Add them to the chip bench's settle figure.
+     - not built yet (signoff/pending).
+   * - 27
+     - The drivers, the low bias and the sequencer were not drawn, the RF
+       joins were a 0.1 Ohm allowance, and there was no macro layout or LEF.
+     - blocks hand-over as a hard macro
+     - The driver and the low bias are drawn with configurations of their own,
+       and layout/macro.tcl assembles the macro with every wire drawn. The
+       joins' resistance comes from the drawn met3 straps (0.006 to 0.05 Ohm
+       a join) and their capacitance from Magic's extraction (46.5, 64.7 and
+       86.2 fF at TX, ANT and RX, make strap-caps).
+     - driver.toml, lowbias.toml and antsw_macro.toml (DRC in both decks, LVS
+       with the sequencer's cells, LEF, macro_area and macro_isolation), and
+       every row of antsw.toml with all leaves extracted.
+   * - 28
+     - A 1 us TX turn-off guard would start every TX exit late and break the
+       5 us settle row.
+     - breaks settle
+     - No turn-off guard. The PA stops before tx_en falls.
+     - the datasheet's conditions; settle.
+   * - 29
+     - sleep and rst_n force isolate without a clock, so raising either under
+       PA drive opens TX into the PA's swing.
+     - risks the off TX stack
+     - The datasheet requires the PA off before tx_en falls, before sleep
+       rises and before rst_n falls.
+     - not built yet for sleep and rst_n (signoff/pending); tx_en is in the
+       datasheet's conditions.
+   * - 30
+     - A ready that falls only on the clock stays high for 115 to 192 ns after
+       an input asks for another mode, and one cleared by a raw pin alone
+       would stay low after a rejected glitch.
+     - risks a PA burst into the wrong mode
+     - ready is ready_q gated by the raw pins decoding to the held mode.
+     - not built yet (signoff/pending).
+   * - 31
+     - With the planned wake count the idle bench would measure TX inside the
+       count and never reach RX.
+     - risks a false idd
+     - The idle bench measures each mode after ready with every count ended.
+     - not built yet (signoff/pending).
+   * - 32
+     - The idle bench simulated one clock buffer with no wire load, while the
+       macro places the flow's routed tree (eleven clkbuf_8, five on the free
+       clock).
+     - risks idd
+     - The tree builder takes the gated clock alone and one clkbuf_1 drives
+       the free clock's seven sinks. The idle bench simulates the routed
+       netlist with the flow's clock-net capacitance (6.3 and 18.0 fF) as
+       lumped capacitors. The macro's LVS netlist generator drops those
+       capacitors, the well diodes and the lumped wiring.
+     - idd on the idle bench (9.21 uA at tt), and the macro's LVS.

@@ -19,6 +19,9 @@ test -f "$FLOW_HOME/Makefile" || { echo "run_flow: no flow under $FLOW_HOME" >&2
 rm -rf "$work"
 mkdir -p "$work" || exit 1
 start=$(date +%s)
+# The flow's own make runs its steps in order; a job server handed down from a
+# parallel project make would start them out of order.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
       WORK_HOME="$work" NUM_CORES=2 > "$work/flow.log" 2>&1); then
   tail -n 40 "$work/flow.log"

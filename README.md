@@ -11,8 +11,10 @@ without a negative rail. Inverter-chain drivers set the gate and bias lines,
 and a break-before-make sequencer in SystemVerilog orders their edges. The bias
 lines of the stacks that carry the TX swing return to a regulated level of
 about 0.2 V rather than ground, so that every junction of an on stack stays
-reverse-biased at full swing. The three stacks are drawn in Magic, and every
-bench simulates their extracted netlists.
+reverse-biased at full swing. The stacks, the driver and the low bias are
+drawn in Magic, every bench simulates their extracted netlists, and
+antsw_macro assembles them with the sequencer's routed layout into one hard
+macro with its LEF.
 
 ```
    TX --|30p|-- TX series (3 nfet) --|30p|--+-- ANT --- L (Q 30, off-core) to ground
@@ -30,12 +32,12 @@ bench simulates their extracted netlists.
 
 Figures from the last clean-clone CI run (`signoff run signoff/antsw.toml`,
 its spec/values.csv), written into this table and the datasheet's by
-doc/results_table.py. The stacks are their extracted layouts with merged
-fingers, while the drivers and the low bias are schematic, as the
-specification has it for the loss, isolation and harmonic rows. signoff
-therefore reports those rows as met on the schematic, because it names a run
-by its least extracted cell. The sequencer runs as RTL through d_cosim in the
-chip bench and as the kit's extracted cells in the idle bench. Corners are tt
+doc/results_table.py. Every analog leaf is its extracted layout: the stacks
+with their parallel fingers merged, the drivers and the low bias as signoff
+extracts them. The sequencer runs as RTL through d_cosim in the chip bench,
+and in the idle bench as the flow's routed netlist with its kit cells
+extracted and its clock nets' capacitance. The RF straps of the macro enter
+the top assembly as lumped resistors and capacitors (Layout). Corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, res and cap high) and fast (ff, 1.98 V,
 -20 C, res and cap low). The stress rows run at 1.98 V at each corner, and
 junctions_vswr_low_supply at 1.62 V. The mismatch rows give the range of five
@@ -95,9 +97,11 @@ current and area, with plots.
 ## Matching inductor
 
 The board's inductor from ANT to ground resonates the capacitance that the
-switch puts at ANT in TX mode. The match bench reads 2.05 pF at tt on the
-extracted stacks, which resonates with 15.2 nH at 900 MHz, so spice/match.spice
-holds 15 nH with a Q of 30. Every bench and the model read that one file. The
+switch puts at ANT in TX mode. The match bench reads 2.156 pF at tt with every
+leaf extracted and the macro's straps, which resonates with 14.5 nH at
+900 MHz, so spice/match.spice holds 15 nH, the nearest standard value, with a
+Q of 30. The ANT capacitance rose by 0.106 pF when the macro was drawn, and
+the choice was made again (doc/failures.md). Every bench and the model read that one file. The
 match bench also prints the return loss at TX, RX and ANT at each corner, and
 the datasheet gives them.
 
@@ -141,6 +145,16 @@ SDC and the kit's clock gate kept, and reads setup and hold slack (worst of
 slow and fast) and routing and antenna violations from the flow's final
 reports. The fast corner is the kit's ff_n40C_1v95 Liberty, 30 mV under the
 switch's 1.98 V, because the kit has no Liberty at 1.98 V.
+
+The flow's clock tree is cut to what the idle current allows: the tree
+builder takes only the gated clock, whose 14 flops the kit's dlclkp_1 drives
+directly, and flow/post_cts.tcl puts one clkbuf_1 on the free-running clock's
+seven sinks (the six falling-edge synchroniser flops and the clock gate). The
+inputs leave the 60 x 60 um die on its top edge and the six outputs on its
+bottom edge, on met2 (flow/pins.tcl). `make seq-routed` runs the flow and
+writes its routed netlist as kit cells with the clock nets' extracted
+capacitance (flow/cells_to_spice.py), which the idle bench simulates and the
+macro's LVS netlist takes without the capacitors.
 
 ## Convergence
 
@@ -191,6 +205,7 @@ from the last CI run.
 | tests/faults/rx_feedforward_tenth.patch | RX drain-gate feed-forward capacitor sized and drawn at a tenth of its value | stress_gate, 2.693 V at every corner |
 | tests/faults/stack_gate_strap_short.patch | TX stack gate wires drawn short of their spine | LVS of tx_stack |
 | tests/faults/seq_short_dead_time.patch | dead-time counter ending one cycle early (7 cycles for 8) | sequencer_bench, 160 failures |
+| tests/faults/macro_lines_swapped.patch | RX stack and shunt drops taking the gate and bias lines the wrong way round in the macro | LVS of antsw_macro |
 
 The feed-forward fault also moves the model, whose parameters come from the
 same extracted stacks. In the model bench at tt (run outside CI on a patched
@@ -240,10 +255,6 @@ p-well to well junctions go forward below the power limit. Each stack has its ow
 kit's KLayout deck and in Magic's full rules, an LVS match, and an
 on-resistance row from a small-signal bench of the stack alone.
 
-![The three stacks](doc/core.png)
-
-doc/core.png is generated from the drawn GDS by `make core-png` (layout/core_png.py).
-
 | Stack | Area (um^2) | Width x height (um) | R_on row, tt / slow / fast (Ohm) | Bound (Ohm) |
 |---|---|---|---|---|
 | tx_stack | 71,073 | 166.0 x 428.1 | 2.92 / 3.92 / 2.01 | 4.0 |
@@ -276,6 +287,91 @@ TX stack's netlist. The drain and source met3 columns couple 96 to 298 fF
 across each device, more than the schematic held, so TX-to-RX isolation fell
 from 50.4 dB on the schematic to about 44 dB on the extracted stacks.
 
+### Driver and low bias
+
+layout/driver.tcl draws the driver: the minimum input inverter beside an
+output inverter of 28 um up and 12 um down, between full-width met1 rails, so
+six cells sit in a row and share them. layout/lowbias.tcl draws the low bias:
+the input pair and the NMOS mirror each ABBA between dummies, the PMOS mirror
+in 4/1 units (M7 M1 M7 M0 M7 M1) between dummies, the divider as one array of
+fifteen identical 240 um segments in one orientation with a dummy at each
+end, the 450 um Miller resistor as two segments beside it, and the 10 pF and
+0.4 pF as MIM. Each has a configuration of kind analog with one row on the
+block alone (figures from the last CI run, extracted):
+
+| Block | Area (um^2) | Width x height (um) | Row | tt / slow / fast | Bound |
+|---|---|---|---|---|---|
+| driver | 107 | 11.6 x 9.2 | driver_rout, worse output resistance | 123 / 156 / 101 Ohm | at most 180 Ohm |
+| lowbias | 12,981 | 252.0 x 51.5 | lowbias_lumped_stability, phase margin into both bias lines' lumped load and no load | 64.6 / 51.8 / 58.5 deg | at least 45 deg |
+
+The driver's bound keeps the TX gate driver's drain junction within 0.1 V of
+forward at 14 dBm, where the on TX stack's gates push up to 0.53 mA of RF into
+it (doc/failures.md). The dummies tie every terminal to one supply, and LVS
+drops them.
+
+### The hard macro
+
+layout/macro.tcl assembles antsw_macro in one Magic run (`make macro`) from
+the leaves' GDS and the flow's routed sequencer, and draws every wire itself.
+The RF edge is at the bottom: the TX stack and the RX stack lie end to end
+along it, turned so that their capacitor ends face left and right, with ANT
+where they meet, and the shunt lies above the RX stack with its RX end over
+the RX pin. The RF joins are met3 straps as wide as the pins or the capacitor
+sheets. Each stack's gate, bias and supply buses are reached by met3 drops
+from met4 lines. The RX stack's and the shunt's lines run in a 15 um channel
+between them and up a column beside ANT, the TX stack's straight down from a
+strip of met4 lines under the digital region. The digital region, above the
+TX stack, holds the low bias, the six drivers in one row and the sequencer
+above them, the drivers and the sequencer inside a VSS guard ring. A VSS ring
+(outside) and a VDD ring (inside) go round the macro, met4 along the top and
+bottom and met3 up the sides, so the met3 RF pins and the met2 digital pins
+pass under them. Magic writes the GDS and the LEF (every layer outside the pins
+obstructed).
+
+![The hard macro](doc/macro.png)
+
+doc/macro.png is generated from the macro's GDS by `make macro-png`
+(layout/macro_png.py).
+
+| Pin | Edge | Layer | x (um) |
+|---|---|---|---|
+| tx | bottom | met3 | 49.4 to 89.4 |
+| ant | bottom | met3 | 414.6 to 466.6 |
+| rx | bottom | met3 | 740.3 to 780.3 |
+| vdd | ring, labelled on the top side | met4 | inner ring |
+| vss | ring, labelled on the top side | met4 | outer ring |
+| clk, rst_n, tx_en, rx_en, sleep | top | met2 | 354.4, 366.3, 378.3, 390.3, 402.2 |
+
+The macro is 829.6 x 286.6 um, 237,763 um^2 against the project's bound of
+250,000 um^2 (row macro_area). signoff/antsw_macro.toml asks for DRC in both
+decks, LVS against a netlist with the sequencer's kit cells, the LEF check, the
+area, and macro_isolation: ANT to RX of the extracted macro held in reset
+(isolate) at 900 MHz, at least the specification's 25 dB, 39.1, 37.9 and
+39.6 dB at tt, slow and fast (last CI run). The LVS netlist comes from
+spice/antsw.spice through layout/macro_netlist.py, which shorts the lumped
+wiring resistors, drops the well diodes and the strap and clock-net
+capacitors, and adds the routed sequencer, so the two cannot drift.
+antsw_macro is not listed in signoff/antsw.toml, which simulates the leaves
+from their own layouts.
+
+The macro's joins are lumped in spice/antsw.spice: their resistance by sheet
+and via resistance (0.006 to 0.05 Ohm a join, on top of each stack's own
+strap), and their capacitance from Magic's flat extraction of the macro less
+that of its stacks (`make strap-caps`): 46.5 fF at TX, 64.7 fF at ANT and
+86.2 fF at RX. The shunt returns to the VSS pin through its own strap to the
+top side of the ring, so that part of the VSS pin must be the radio's RF
+ground.
+
+A chip team receives:
+
+| View | Source |
+|---|---|
+| GDS | build/layout/antsw_macro.gds from `make macro` |
+| LEF | build/layout/antsw_macro.lef from `make macro` |
+| LVS netlist | build/macro/antsw_macro.spice from `make macro` |
+| real-number model | rtl/antsw_model.sv with its parameters from the model bench |
+| datasheet | doc/datasheet.md |
+
 ## Bias
 
 Pins, modes and the mode-change sequence are in the [datasheet](doc/datasheet.md).
@@ -293,9 +389,11 @@ deep n-well, deep n-well to substrate) over the RF cycle at 0 V or more.
 The low bias (xschem/lowbias.sch) is a divider reference under an lvt PMOS
 diode, a PMOS-input error amplifier and an NMOS sink that takes the end nodes'
 charge at each mode change, Miller compensated, with 10 pF on the line to hold
-it at RF. The idle bench at tt gave 6.21 uA before it and 9.02 uA with it. Its loop is shown stable by the lowbias_loop
-bench (phase margin at rest in TX, isolate and RX) and its start-up by the
-lowbias_startup bench (a 10 us supply ramp).
+it at RF. The idle bench at tt gives 9.21 uA with it, of which about 2.9 uA is
+the low bias. Its loop is shown stable by the
+lowbias_loop bench (phase margin at rest in TX, isolate and RX) and its
+start-up by the lowbias_startup bench (a 10 us supply ramp), both on its
+extracted layout with the stacks and drivers as load.
 
 In RX mode the off TX stack gives about 16 dB of ANT-to-TX isolation at
 900 MHz, so about 2% of the received power, near 0.1 dB of RX loss, goes into
@@ -310,10 +408,9 @@ from lines taken one at a time. The datasheet now splits the loss by element
 group from the model's network, built at each corner from block runs of the
 extracted stacks, and sets the lines against the measured loss. The RF wiring
 line was budgeted at 1.1 Ohm a path before the stacks were drawn.
-spice/antsw.spice now carries 0.17 to 0.20 Ohm at each stack end, computed
-from the drawn met4 straps and via3 arrays by sheet and via resistance, plus
-0.1 Ohm for the undrawn joins of the assembly, because extraction is
-capacitance only.
+spice/antsw.spice now carries 0.07 to 0.14 Ohm at each stack end, computed by
+sheet and via resistance from the stacks' met4 straps and via3 arrays and the
+macro's met3 joins to its pins, because extraction is capacitance only.
 
 ## Set-up and use
 
@@ -340,6 +437,8 @@ Longer runs, recorded and kept out of CI:
 | make load-pull | the model at VSWR 3, 5 and 10, every 15 degrees, tt and slow | doc/load_pull.md |
 | make model-params | the model bench at tt, for the sequencer's model bench | rtl/antsw_model_tt.svh |
 | make flow | the stock flow of the sequencer | build/flow |
+| make strap-caps | Magic's flat extraction of the macro against its stacks' | the strap capacitors in spice/antsw.spice |
+| make macro-png | the macro's picture | doc/macro.png |
 | make plots | the datasheet's plots from the last `make check` and the records above | doc/*.png |
 
 `make plots` installs matplotlib into build/venv from PyPI, because the
@@ -351,15 +450,14 @@ this file and the datasheet from a run's records.
 | Path | Content |
 |---|---|
 | xschem/ | leaf schematics: tx_stack, rx_stack, shunt_stack, driver, lowbias |
-| layout/ | Magic Tcl script of the three stacks, the finger merge of their extraction, the core picture |
-| spice/antsw.spice | top assembly of stacks, drivers, low bias, well diodes and RF wiring resistance |
+| layout/ | Magic Tcl scripts of the stacks, the driver, the low bias and the macro with their shared helpers, the finger merge of the stacks' extraction, the macro's LVS netlist writer, the strap capacitance reader and the macro picture |
+| spice/antsw.spice | top assembly of stacks, drivers, low bias, well diodes and the RF straps' resistance and capacitance |
 | spice/match.spice | the board's matching inductor |
 | rtl/ | sequencer, real-number model and its tt parameters |
 | tb/ | sequencer testbench, the sequencer driving the model, the model's tone bench, and the seq run script |
-| synth/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, and its SPICE writer |
-| flow/ | stock OpenROAD flow of the sequencer: configuration, SDC, hooks, run script and figure reader |
+| flow/ | stock OpenROAD flow of the sequencer: configuration, SDC, pins, hooks, run script, figure reader and the routed netlist's SPICE writer |
 | benches/ | ngspice benches, the model, comp and load-pull benches, the power sweep, the RF measurement and the convergence run |
-| signoff/ | sign-off configurations (antsw and one for each drawn stack), locked limits and the pending list |
+| signoff/ | sign-off configurations (antsw, one for each drawn leaf, and the macro), locked limits and the pending list |
 | tests/ | unit tests of the Python measurements and readers, planted faults |
 | doc/ | datasheet and its plots, design review table, failure notes, power sweep and load-pull records |
 

@@ -12,16 +12,19 @@ least 30 from ANT to ground.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| ANT | inout | antenna, 50 Ohm, DC-free, 15 nH to ground on the board |
-| TX | input | from the PA, 50 Ohm, DC-free |
-| RX | output | to the LNA, 50 Ohm, DC-free |
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | supply | ground |
-| tx_en, rx_en, sleep | input | 1.8 V logic, asynchronous to clk |
-| clk | input | 26 MHz radio reference |
-| rst_n | input | asynchronous active-low reset, released on clk |
+| Pin | Direction | Description | Macro edge, layer, x (um) |
+|---|---|---|---|
+| ANT | inout | antenna, 50 Ohm, DC-free, 15 nH to ground on the board | bottom, met3, 414.6 to 466.6 |
+| TX | input | from the PA, 50 Ohm, DC-free | bottom, met3, 49.4 to 89.4 |
+| RX | output | to the LNA, 50 Ohm, DC-free | bottom, met3, 740.3 to 780.3 |
+| VDD | supply | 1.62 to 1.98 V | inner ring, met4 top and bottom, met3 sides |
+| VSS | supply | ground; the shunt returns to the top side of the ring | outer ring, met4 top and bottom, met3 sides |
+| tx_en, rx_en, sleep | input | 1.8 V logic, asynchronous to clk | top, met2, 378.3, 390.3, 402.2 |
+| clk | input | 26 MHz radio reference | top, met2, 354.4 |
+| rst_n | input | asynchronous active-low reset, released on clk | top, met2, 366.3 |
+
+The positions are those of build/layout/antsw_macro.lef, written by Magic from
+the drawn macro (`make macro`).
 
 ## Modes
 
@@ -249,26 +252,30 @@ stack. The spikes at 7.9 us are the bench's TX burst.
 
 ## Static current
 
-The idle bench (tt, 1.8 V) simulates the sequencer's synthesised netlist as the
-kit's extracted cells with clk running at 26 MHz, the drivers, the low bias and
-the stacks, and takes the worst of sleep, TX and RX (row idd). The sequencer's
-free-running synchronisers and clock gate take most of it, and the low bias
-about 2.8 uA (the same bench gave 6.21 uA before the low bias was added).
+The idle bench (tt, 1.8 V) simulates the sequencer as the stock flow routed it
+for the macro, as the kit's extracted cells with the flow's net capacitances
+lumped, with clk running at 26 MHz, together with the extracted drivers, low
+bias and stacks, and takes the worst of sleep, TX and RX (row idd). The
+sequencer's free-running synchronisers and clock gate take most of it, and the
+low bias about 2.9 uA.
 
 ## Area
 
 | Block | Area (um^2) | Width x height (um) |
 |---|---|---|
+| antsw_macro | 237,763 | 829.6 x 286.6 |
 | tx_stack | 71,073 | 166.0 x 428.1 |
 | rx_stack | 48,681 | 129.3 x 376.5 |
 | shunt_stack | 48,681 | 129.3 x 376.5 |
-| three stacks | 168,435 | |
+| lowbias | 12,981 | 252.0 x 51.5 |
+| driver (six placed) | 107 | 11.6 x 9.2 |
 
-The core of three stacks is 0.168 mm^2. The drivers, the low bias and the
-sequencer are not drawn. The stock flow places the sequencer in a 60 x 60 um
-die, with 1,220 um^2 of cells besides fill (flow bench, last CI run).
+The hard macro is 0.238 mm^2 (drawn layout, `make macro`): the three stacks
+along the RF edge, the low bias, the six drivers and the routed sequencer in
+the digital region, all inside a VDD and a VSS ring. The drivers and the
+sequencer sit inside a VSS guard ring away from the RF straps.
 
-![The three stacks](core.png)
+![The hard macro](macro.png)
 
 ## Crossings
 

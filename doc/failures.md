@@ -293,3 +293,77 @@ where the PA's swing is, and the off series stacks in every mode.
   instead.
 - A 0.2 ns clock uncertainty on hold as well as setup made the flow insert six
   hold delay cells on the synchronisers. Hold now has 0.05 ns.
+
+## Driver output resistance
+
+The first drawn driver had the schematic's 8 um pull-up and 4 um pull-down,
+whose note gave about 200 Ohm each way. Its own bench (driver_rout) measured a
+pull-up of 431, 547 and 353 Ohm at tt, slow and fast on the extracted cell, and
+493 Ohm at tt on the schematic. At 14 dBm the on TX stack's three 10 kOhm gate
+resistors carry up to 0.53 mA of RF into the TX gate driver (tx bench, fast),
+which pushed the gate line 0.19 V above vdd at tt, so the driver's PMOS drain
+junction went forward by that much. Held to the 0.1 V that on_forward allows
+the stacks, the driver must stay under 180 Ohm. The output stage is now 28 um
+up and 12 um down, 123, 156 and 101 Ohm at tt, slow and fast (driver.toml), and
+158 Ohm at the worst crossing (ss, -20 C).
+
+## Low bias currents moved with the drawn fingers
+
+M1 (8/1) and M7 (16/1) were single fingers in the schematic, which fall in other
+model size ranges than the 4/1 reference M0, so at tt they carried 0.65 and
+1.73 uA against M0's 0.43 uA. Drawn as 4/1 units, they mirror it as drawn: 0.88
+and 2.28 uA. The tail is now the twice-the-reference that its note asks for,
+but the keep-alive had been sized at about 1.7 uA, and the extra 0.55 uA raised
+the idle bench at tt to 9.80 uA against 10 uA. M7 is now three 4/1 units, and
+the idle bench gives 9.21 uA at tt with the drawn low bias, drivers and routed
+sequencer.
+
+A MIM unit made after another had been placed drew the rest of the low bias
+into that unit, because Magic names a placed unit as the current cell. Both
+units are now made before anything is placed.
+
+## Clock tree of the routed sequencer
+
+The stock flow built eleven clkbuf_8 into the sequencer's clock tree, five of
+them on the free-running clock, which the idle current cannot afford (each
+10 fF at 26 MHz costs 0.47 uA). The tree builder now takes the gated clock
+alone, and flow/post_cts.tcl puts one clkbuf_1 on the free clock's seven sinks.
+On the way:
+
+- The first hook passed its list of clock buffers to remove_buffers as one
+  argument. That command found no buffer of that name and removed all 14 in the
+  design, port buffers too, without an error, and the flow still passed. Each
+  name is now passed on its own.
+- The pin constraints read IO_PLACER_V, which the floorplan step erases before
+  it runs them. flow/config.mk passes the layer on as ANTSW_PIN_LAYER.
+- insert_buffer without -buffer_name crashed OpenROAD. The hook names the
+  buffer and its net.
+
+## Sequencer in the macro
+
+- The flow's port buffers were clkdlybuf4s15_1, whose layout Magic's full DRC
+  refuses (licon.8a, twice in each of the ten cells). The family is now in
+  DONT_USE_CELLS and the ports take buf_1.
+- LVS found the sequencer's whole VPWR net open. The via4 to its met5 strap was
+  drawn at 0.8 um, the size of one cut, but Magic draws a contact with its
+  surround and wrote no cut under 1.18 um. It is now 1.2 um.
+- LVS found every sequencer output open, and both decks found met2 spacing
+  errors at the pins. The flow draws its pins on the pin purpose only, which is
+  not metal to Magic, and its own wire starts 0.49 um inside the die. Each
+  macro wire now runs through the pin into that wire, 0.14 um wide.
+- LVS then found tx_gate and tx_bias shorted: the tx_gate pin lay on the same
+  metal2 column as the second driver's input wire. The sequencer's position is
+  now chosen so that no output pin lines up with a driver input.
+- The first placement procedure placed each cell at the origin to read its
+  box, and its select left the copy in place, so a low bias and a driver sat
+  under the TX stack. A cell is now placed once, from its own box turned to the
+  orientation.
+
+## Capacitance at ANT after the macro
+
+With the drivers and the low bias extracted and the macro's straps in the top
+assembly (64.7 fF at ANT), the match bench read 2.156 pF at ANT in TX mode at
+tt, 0.106 pF more than the 2.05 pF that set the inductor, and a resonance at
+14.5 nH. The nearest standard (E24) value is still 15 nH, which stays. At tt
+14 nH would raise the worst return loss from 16.5 to 17.4 dB and cost 0.007 dB
+of TX loss (match bench at 14, 14.5 and 15 nH).
