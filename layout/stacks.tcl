@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # pitch: vertical pitch of the three devices
 # extra: bootstrap (TX body capacitors), feedforward (RX) or none
 # wellcap: side of the deep n-well capacitor to vss in um, 0 for none
-proc draw_stack {name fingers pitch extra wellcap} {
+# wellres: length of the deep n-well resistor to vdd in um
+proc draw_stack {name fingers pitch extra wellcap wellres} {
     load $name
     select top cell
     erase *
@@ -22,7 +23,7 @@ proc draw_stack {name fingers pitch extra wellcap} {
     set nfet [gen_cell $name sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $fingers m 1 guard 0]
     set rgate [gen_cell $name sky130_fd_pr__res_high_po_0p35 w 0.35 l 9.08 guard 0]
     set rbias [gen_cell $name sky130_fd_pr__res_high_po_0p35 w 0.35 l 19.13 guard 0]
-    set rwell [gen_cell $name sky130_fd_pr__res_high_po_0p35 w 0.35 l 39.24 guard 0]
+    set rwell [gen_cell $name sky130_fd_pr__res_high_po_0p35 w 0.35 l $wellres guard 0]
     set cblock [mim_unit ${name}_cblock 61.15 61.15]
 
     # DEVICE ROWS
@@ -189,9 +190,11 @@ proc draw_stack {name fingers pitch extra wellcap} {
     }
 
     # deep n-well resistor to a tapped piece of the n-well ring
+    # Its right end stays at the same place whatever its length; the pad runs from the vdd bus.
     set yw [expr {$base(1) + 22.0}]
-    set xr [resistor $rwell 39.24 [expr {$xres - 20.0}] [expr {$ybus1 + 3.0}]]
-    leftpad $bus(vdd) [expr {$xres - 20.0}] [expr {$ybus1 + 3.0}]
+    set xw [expr {$xres - 20.0 + 39.24 - $wellres}]
+    set xr [resistor $rwell $wellres $xw [expr {$ybus1 + 3.0}]]
+    leftpad $bus(vdd) $xw [expr {$ybus1 + 3.0}]
     rect m1 [expr {$xr - 1.0}] [expr {$ybus1 + 2.85}] [expr {$xconn - 1.0}] [expr {$ybus1 + 3.15}]
     rect m1 [expr {$xconn - 1.3}] [expr {$yw - 0.15}] [expr {$xconn - 1.0}] [expr {$ybus1 + 3.15}]
     rect m1 [expr {$xconn - 1.3}] [expr {$yw - 0.15}] [expr {$dnx0 + 0.115}] [expr {$yw + 0.15}]
@@ -351,14 +354,16 @@ proc draw_stack {name fingers pitch extra wellcap} {
 # STACKS
 # Magic drops the resistor marker from a kit cell that a second GDS of the same session writes again,
 # so the Makefile draws each stack in its own run, named by the variable STACK.
+# The TX well resistor is 10 kOhm, so that the well's mean returns to VDD
+# within the RF settling under the bodies' full swing; the others are 40 kOhm.
 set stacks {
-    tx_stack 46 44.0 bootstrap 15
-    rx_stack 23 36.2 feedforward 0
-    shunt_stack 15 36.2 none 0
+    tx_stack 46 44.0 bootstrap 15 9.08
+    rx_stack 23 36.2 feedforward 0 39.24
+    shunt_stack 15 36.2 none 0 39.24
 }
-foreach {cell fingers pitch extra wellcap} $stacks {
+foreach {cell fingers pitch extra wellcap wellres} $stacks {
     if {[info exists env(STACK)] && $env(STACK) ne $cell} continue
-    draw_stack $cell $fingers $pitch $extra $wellcap
+    draw_stack $cell $fingers $pitch $extra $wellcap $wellres
     gds write $cell.gds
 }
 quit -noprompt

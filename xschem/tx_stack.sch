@@ -96,10 +96,13 @@ C {lab_pin.sym} 800 50 0 0 {name=l45 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 780 20 0 0 {name=l46 sig_type=std_logic lab=vss}
 
 T {DEEP N-WELL} -400 140 0 0 0.3 0.3 {}
-T {40 kOhm to VDD: well follows the swing, tau about 60 ns with C9.
+T {10 kOhm to VDD: well follows the swing, tau about 15 ns with C9.
+40 kOhm left the well's mean 0.25 V under VDD after 120 ns at full
+swing, and the well diode of b1 forward at 1.62 V, ff, res and cap
+high; 10 kOhm costs 66 uW of the 25 mW at a 1.15 V well swing.
 Bodies and deep n-well are ports, because LVS has no device for the
 well diodes. The top assembly carries them at the drawn areas.} -400 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 320 0 0 {name=R11 W=0.35 L=39.24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 320 0 0 {name=R11 W=0.35 L=9.08 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 290 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -300 350 0 0 {name=l48 sig_type=std_logic lab=dnw}
 C {lab_pin.sym} -320 320 0 0 {name=l49 sig_type=std_logic lab=vss}

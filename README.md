@@ -216,28 +216,39 @@ its isolation from 44.08 to 44.38 dB.
 ## Crossing runs
 
 The shortest benches were run once outside CI at crossings of the
-specification's ranges, on the final design with extracted stacks, from a
-configuration that adds four corners to signoff/antsw.toml and is not
-committed: slow devices cold (ss, 1.62 V, -20 C, res and cap high), fast
-devices hot at low supply (ff, 1.62 V, 85 C, res and cap low), and passives
-against transistors (ss devices at 1.62 V and 85 C with res and cap low, ff
-devices at 1.98 V and -20 C with res and cap high). Each was `signoff sim` of
-tx, rx, stress and chip at that corner, stress at 1.98 V and at 1.62 V. Every
-row held.
+specification's ranges, from a configuration that adds four corners to
+signoff/antsw.toml and is not committed: slow devices cold (ss, 1.62 V, -20 C,
+res and cap high), fast devices hot at low supply (ff, 1.62 V, 85 C, res and
+cap low), and passives against transistors (ss devices at 1.62 V and 85 C with
+res and cap low, ff devices at 1.98 V and -20 C with res and cap high). Each
+was `signoff sim` of a bench at that corner, stress at 1.98 V and at 1.62 V.
+
+The tx, rx and chip columns are from the crossing run on the extracted stacks
+before the drivers and the low bias were drawn. With all leaves extracted, the
+stress bench at 1.62 V with ff devices and high passives at -20 C missed
+junctions_vswr: the TX deep n-well's diode to b1 went 0.025 V forward (0.036 V
+in the worst mismatch sample), where the same case gave 0.131 V of margin
+before. The TX well resistor went from 40 to 10 kOhm (doc/failures.md), and the
+stress columns below are the run after that change, with the stacks, drivers
+and low bias all extracted (`signoff sim ... stress --corner C --at
+vdd=1.62,1.98 --samples 0`; the mismatch samples were run at the crossing that
+missed: 0.111 to 0.129 V). Every row held.
 
 | Crossing | tx il_db | tx junction_margin_v | rx il_db | stress vds_v | stress vgate_v | stress junction_margin_v, 1.98 / 1.62 V | chip settle_us | chip tx_il_db |
 |---|---|---|---|---|---|---|---|---|
-| ss, -20 C | 0.675 | 0.098 | 1.102 | 0.972 | 2.474 | 0.149 / 0.091 | 4.59 | 0.675 |
-| ff, 85 C, 1.62 V | 0.811 | 0.145 | 1.244 | 0.961 | 2.495 | 0.200 / 0.142 | 3.18 | 0.813 |
-| ss, res and cap low | 0.836 | 0.111 | 1.279 | 1.017 | 2.534 | 0.163 / 0.105 | 3.05 | 0.835 |
-| ff, res and cap high | 0.535 | 0.194 | 0.895 | 0.944 | 2.481 | 0.188 / 0.131 | 4.91 | 0.535 |
+| ss, -20 C | 0.675 | 0.098 | 1.102 | 0.971 | 2.480 | 0.137 / 0.086 | 4.59 | 0.675 |
+| ff, 85 C, 1.62 V | 0.811 | 0.145 | 1.244 | 0.963 | 2.499 | 0.192 / 0.132 | 3.18 | 0.813 |
+| ss, res and cap low | 0.836 | 0.111 | 1.279 | 1.017 | 2.539 | 0.151 / 0.095 | 3.05 | 0.835 |
+| ff, res and cap high | 0.535 | 0.194 | 0.895 | 0.946 | 2.482 | 0.178 / 0.121 | 4.91 | 0.535 |
 
 The stress columns give the worse of the two supplies. Settling has its least
 margin with ff devices and high passives at -20 C (4.91 us against 5 us),
 because the end nodes' capacitance and the bias resistors are both at their
 high ends there. The least junction margin is with ss devices at -20 C
-(0.098 V in TX, 0.091 V at VSWR 3 and 1.62 V), where the low bias level is
-lowest.
+(0.086 V at VSWR 3 and 1.62 V), where the low bias level is lowest. The drawn
+driver's output resistance and the drawn low bias's phase margin held at all
+four crossings (worst 158 Ohm with ss devices cold, phase margin at least
+55.2 degrees), and so did the macro's isolation (at least 37.7 dB).
 
 ## Layout
 

@@ -367,3 +367,23 @@ tt, 0.106 pF more than the 2.05 pF that set the inductor, and a resonance at
 14.5 nH. The nearest standard (E24) value is still 15 nH, which stays. At tt
 14 nH would raise the worst return loss from 16.5 to 17.4 dB and cost 0.007 dB
 of TX loss (match bench at 14, 14.5 and 15 nH).
+
+## TX deep n-well at a crossing, all leaves extracted
+
+The crossing run of the stress bench at 1.62 V with ff devices, res and cap
+high and -20 C gave a junction margin of -0.025 V (worst mismatch sample
+-0.036 V) with the drivers and the low bias drawn, against 0.131 V in the same
+case before. A copy of the deck that printed each junction's least reverse bias
+at the 0 degree phase named the TX deep n-well over b1: b1 peaked at 2.58 V
+while the well swung from 0.27 to 2.57 V around a mean of 1.37 V, 0.25 V under
+VDD. The well's 40 kOhm to VDD and about 1.5 pF (res and cap high) give it
+about 60 ns, half the bench's window, so its mean had not come back from the
+charge that the swing moves through its junction capacitances. Cause: the well
+resistor was sized for noise and area, not for recovery under the full swing.
+Fix: 10 kOhm (the gate resistor's 9.08 um segment), 15 ns; the mean came to
+1.55 V and the margin to 0.121 V (0.111 V worst mismatch sample). 5 kOhm moved
+the least margin no further (another junction then limits), and 20 kOhm gave
+0.072 V. The 10 kOhm costs about 66 uW of the 25 mW at the well's 1.15 V swing.
+The first drawing of the shorter resistor shorted VDD to the well, because its
+far end then landed on the VDD pad; the resistor's far end now stays where it
+was and the pad runs from the bus.
