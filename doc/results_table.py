@@ -16,8 +16,8 @@ FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 # What each bench simulates, as the datasheet names it
 NETLIST = {
     "tx": "extracted", "rx": "extracted", "stress": "extracted", "chip": "extracted",
-    "idle": "extracted", "match": "extracted", "lowbias_loop": "schematic",
-    "lowbias_startup": "schematic", "model": "model and extracted", "comp": "model",
+    "idle": "extracted", "match": "extracted", "lowbias_loop": "extracted",
+    "lowbias_startup": "extracted", "model": "model and extracted", "comp": "model",
     "seq": "RTL", "flow": "routed layout",
 }
 
