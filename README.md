@@ -192,8 +192,8 @@ The whole CI (.ci/run) took 1568 s from a clean clone. signoff's spec check of
 signoff/antsw.toml took 1049 s and its fault check 261 s; the macro's
 configuration took 52 s. The idle bench, which simulates the routed
 sequencer's cells as transistors at 26 MHz for 18 us, is the longest run and
-sets the spec check's time. The model and comp commands' times are not in the
-table: they write no deck of their own in the run folder.
+sets the spec check's time. The model and comp commands are not in the table:
+their run folders hold no deck file to time them from.
 
 ## Planted faults
 
