@@ -170,30 +170,32 @@ the corner's capacitance parameters.
 
 ## Bench run times
 
-Wall time of one run of each bench in the last CI run (a clean clone, 8 cores,
-with other simulations of the project sharing the machine for most of it),
-from its deck to the last file it wrote. Each ngspice run is one thread, so
-this is about its CPU time when it had a core to itself.
+Wall time of one run of each bench in the last CI run (a clean clone with
+nothing beside it, 8 cores, with other simulations of the project sharing the
+machine for part of it), from its deck to the last file it wrote; for seq and
+flow, which write no deck, from their first file to their last. Each ngspice
+run is one thread, so this is about its CPU time when it had a core to itself.
 
 | Bench | One run (s) | Runs in CI |
 |---|---|---|
-| tx | 42 to 45 | 3 |
+| tx | 42 to 44 | 3 |
 | rx | about 1 | 3, and 3 more for the RX driver fault |
-| match | 1 to 3 | 3 |
-| stress (four phases) | 131 to 145 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
-| chip | 167 to 180 | 3 |
-| idle | 869 | 1 |
-| seq (both logic benches) | 30 | 1, and 1 more for the dead-time fault |
-| flow | 102 | 1 |
-| lowbias_loop, lowbias_startup | 1 to 5 | 3 each |
+| match | 1 to 2 | 3 |
+| stress (four phases) | 122 to 143 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
+| chip | 150 to 157 | 3 |
+| idle | 822 | 1 |
+| seq (both logic benches) | 27 | 1, and 1 more for the dead-time fault |
+| flow | 100 | 1 |
+| lowbias_loop, lowbias_startup | 1 to 4 | 3 each |
 | stack_ron (each stack) | about 1 | 3 each |
 
-The whole CI (.ci/run) took 1568 s from a clean clone. signoff's spec check of
-signoff/antsw.toml took 1049 s and its fault check 261 s; the macro's
-configuration took 52 s. The idle bench, which simulates the routed
+The whole CI (.ci/run) took 1624 s from that clone. signoff's spec check of
+signoff/antsw.toml took 998 s and its fault check 320 s; the macro's
+configuration took 59 s. The idle bench, which simulates the routed
 sequencer's cells as transistors at 26 MHz for 18 us, is the longest run and
 sets the spec check's time. The model and comp commands are not in the table:
-their run folders hold no deck file to time them from.
+their run folders hold no deck file to time them from. The run before it,
+with ../shared beside the clone, took 1568 s.
 
 ## Planted faults
 
