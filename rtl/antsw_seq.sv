@@ -5,17 +5,23 @@ module antsw_seq (
   input  logic clk,
   input  logic rst_n,
   input  logic tx_en, rx_en, sleep,
-  output logic tx_gate, tx_bias, rx_gate, rx_bias, sh_gate, sh_bias
+  output logic tx_gate, tx_bias, rx_gate, rx_bias, sh_gate, sh_bias,
+  output logic low_en,  // low bias running
+  output logic ready    // mode asked for is held and settled
 );
 
-  localparam logic [3:0] DeadCycles = 4'd8;
+  localparam logic [6:0] DeadCycles  = 7'd8;
+  localparam logic [6:0] ReadyCycles = 7'd127;
 
   // RESET AND SLEEP
-  logic       isolate_n;  // low while rst_n or sleep forces isolate
+  logic       isolate_n;  // low while rst_n or sleep forces every stack off
   logic [1:0] run_sync;
   logic       run;
 
   assign isolate_n = rst_n & ~sleep;
+
+  // The low bias runs in reset too, so leaving reset needs no start-up time.
+  assign low_en = ~sleep;
 
   // The free-running flops take the falling edge, so their outputs change half
   // a cycle away from the gated clock. On the rising edge they race the clock
@@ -44,8 +50,11 @@ module antsw_seq (
   logic       tx_held, rx_held;  // inputs as counted
   logic       tx_next, rx_next;
   logic       want_tx, want_rx, want_sh;
+  logic       asleep;            // every stack off, as reset and sleep leave them
+  logic       confirmed;         // both inputs equal in two samples
   logic       mode_change;
-  logic [3:0] dead_count;
+  logic [6:0] count;             // dead time, then ready
+  logic       ready_q;
 
   assign tx_next = (tx_sync[1] == tx_seen) ? tx_sync[1] : tx_held;
   assign rx_next = (rx_sync[1] == rx_seen) ? rx_sync[1] : rx_held;
@@ -54,7 +63,13 @@ module antsw_seq (
   assign want_rx = ~tx_next & rx_next;
   assign want_sh = ~want_rx;
 
-  assign mode_change = (want_tx != tx_held) || (want_rx != (~tx_held & rx_held));
+  assign asleep    = tx_bias & rx_bias & sh_bias;
+  assign confirmed = (tx_sync[1] == tx_seen) & (rx_sync[1] == rx_seen);
+
+  // Leaving reset or sleep waits for the filter, so the first bias edge goes
+  // straight to the mode asked for.
+  assign mode_change = asleep ? confirmed
+                              : (want_tx != tx_held) || (want_rx != (~tx_held & rx_held));
 
   // CLOCK GATE
   // While the gate is shut the seen and held flops equal the synchronised
@@ -63,24 +78,25 @@ module antsw_seq (
 
   assign enable = run & ((tx_sync[1] != tx_held) | (rx_sync[1] != rx_held) |
                          (tx_seen != tx_held) | (rx_seen != rx_held) |
-                         (dead_count != 4'd0));
+                         (count != 7'd0) | asleep);
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
 
   // SEQUENCE
   always_ff @(posedge gated_clk or negedge run)
     if (!run) begin
-      tx_seen    <= 1'b0;
-      rx_seen    <= 1'b0;
-      tx_held    <= 1'b0;
-      rx_held    <= 1'b0;
-      dead_count <= 4'd0;
-      tx_gate    <= 1'b0;
-      tx_bias    <= 1'b1;
-      rx_gate    <= 1'b0;
-      rx_bias    <= 1'b1;
-      sh_gate    <= 1'b1;
-      sh_bias    <= 1'b0;
+      tx_seen <= 1'b0;
+      rx_seen <= 1'b0;
+      tx_held <= 1'b0;
+      rx_held <= 1'b0;
+      count   <= 7'd0;
+      ready_q <= 1'b0;
+      tx_gate <= 1'b0;
+      tx_bias <= 1'b1;
+      rx_gate <= 1'b0;
+      rx_bias <= 1'b1;
+      sh_gate <= 1'b0;
+      sh_bias <= 1'b1;
     end else begin
       tx_seen <= tx_sync[1];
       rx_seen <= rx_sync[1];
@@ -90,21 +106,34 @@ module antsw_seq (
       if (mode_change) begin
         // Bias lines and falling series gates move now, a rising series
         // gate waits for the dead time, and the shunt only turns on here.
-        tx_bias    <= ~want_tx;
-        rx_bias    <= ~want_rx;
-        sh_bias    <= ~want_sh;
-        tx_gate    <= tx_gate & want_tx;
-        rx_gate    <= rx_gate & want_rx;
-        sh_gate    <= sh_gate | want_sh;
-        dead_count <= 4'd1;
-      end else if (dead_count == DeadCycles) begin
-        tx_gate    <= want_tx;
-        rx_gate    <= want_rx;
-        sh_gate    <= want_sh;
-        dead_count <= 4'd0;
-      end else if (dead_count != 4'd0) begin
-        dead_count <= dead_count + 4'd1;
+        tx_bias <= ~want_tx;
+        rx_bias <= ~want_rx;
+        sh_bias <= ~want_sh;
+        tx_gate <= tx_gate & want_tx;
+        rx_gate <= rx_gate & want_rx;
+        sh_gate <= sh_gate | want_sh;
+        count   <= 7'd1;
+        ready_q <= 1'b0;
+      end else if (count == DeadCycles) begin
+        tx_gate <= want_tx;
+        rx_gate <= want_rx;
+        sh_gate <= want_sh;
+        count   <= count + 7'd1;
+      end else if (count == ReadyCycles) begin
+        ready_q <= 1'b1;
+        count   <= 7'd0;
+      end else if (count != 7'd0) begin
+        count <= count + 7'd1;
       end
     end
+
+  // READY
+  // Cleared by the pins themselves as soon as they ask for another mode, and
+  // back by itself when the filter rejects the request as a glitch.
+  logic pin_tx, pin_rx;
+
+  assign pin_tx = tx_en;
+  assign pin_rx = ~tx_en & rx_en;
+  assign ready  = ready_q & rst_n & ~sleep & (pin_tx == tx_held) & (pin_rx == (~tx_held & rx_held));
 
 endmodule
