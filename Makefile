@@ -113,9 +113,10 @@ signoff: all
 	exit $$status
 
 # MAIN BENCH
-# TX mode at 14 dBm at every corner, then the table that signoff leaves.
+# TX mode at 14 dBm at every corner, then the table that signoff leaves. The
+# configuration simulates every drawn leaf from its layout.
 .PHONY: table
-table: netlists
+table: netlists layout merged
 	signoff sim signoff/antsw.toml tx
 	cat build/signoff/antsw.sim.tx/spec/table.md
 
