@@ -15,5 +15,8 @@ def test_make_table_from_a_clean_clone(tmp_path):
 
     log = result.stdout[-4000:] + result.stderr[-4000:]
     assert result.returncode == 0, log
-    rows = [line for line in result.stdout.splitlines() if line.startswith("| tx_il ")]
+    # signoff's table names each row by its description
+    rows = [line for line in result.stdout.splitlines()
+            if line.startswith("| TX insertion loss, 900 MHz, 14 dBm delivered |")]
     assert len(rows) == 1, log
+    assert rows[0].rstrip().endswith("| met |"), log
