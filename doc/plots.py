@@ -79,19 +79,22 @@ def plot_frequency(run, out):
 def plot_mode_change(run, out):
     record = read_columns(Path(run) / "spec" / "chip" / "tt" / "chip_mode.txt")
     time = record["time"] * 1e6
-    window = (time > 0.8) & (time < 14.0)
-    figure, (logic, nodes) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True,
-                                          gridspec_kw={"height_ratios": [1, 2]})
-    for offset, name in enumerate(("tx_gate", "rx_gate", "sh_gate")):
-        logic.plot(time[window], record[f"v({name})"][window] / 1.8 * 0.8 + 2 - offset,
-                   label=name)
-    logic.set_yticks([2.4, 1.4, 0.4], ["tx_gate", "rx_gate", "sh_gate"], fontsize=7)
+    window = (time > 73.0) & (time < 88.5)
+    supply = record["v(ready)"].max()
+    figure, (logic, nodes) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True,
+                                          gridspec_kw={"height_ratios": [4, 3]})
+    lines = ("sleep", "tx_en", "rx_en", "low_en", "tx_gate", "rx_gate", "sh_gate", "ready")
+    for offset, name in enumerate(lines):
+        level = len(lines) - 1 - offset
+        logic.plot(time[window], record[f"v({name})"][window] / supply * 0.8 + level,
+                   linewidth=1)
+    logic.set_yticks([len(lines) - 1 - k + 0.4 for k in range(len(lines))], lines, fontsize=7)
     logic.grid(alpha=0.3)
     for name, label in (("xdut.xtx.g1", "TX gate g1"), ("xdut.xtx.n1", "TX node n1"),
-                        ("xdut.xrx.g1", "RX gate g1"), ("xdut.xrx.n1", "RX node n1"),
-                        ("xdut.xsh.g1", "shunt gate g1"), ("xdut.xsh.n1", "shunt node n1")):
+                        ("xdut.xrx.n1", "RX node n1"), ("xdut.xsh.g1", "shunt gate g1"),
+                        ("xdut.xsh.n1", "shunt node n1"), ("xdut.bias_low", "low bias line")):
         nodes.plot(time[window], record[f"v({name})"][window], label=label, linewidth=1)
-    nodes.set_xlabel("time (us); TX at 1 us, RX at 8 us")
+    nodes.set_xlabel("time (us); RX to sleep at 75 us, wake into TX at 82 us, PA burst on ready")
     nodes.set_ylabel("V")
     nodes.legend(fontsize=6, ncol=3)
     nodes.grid(alpha=0.3)
