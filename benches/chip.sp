@@ -33,7 +33,7 @@ vsleep sleep_src 0 pwl(0 0 36u 0 36.001u {vdd})
 rsleep sleep_src sleep 100
 
 xseq clk rst_n tx_en rx_en sleep tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd 0 antsw_seq_cosim
-xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
+xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 
 * RF PORTS
 * Each burst is a sine cancelled by an equal one 12 periods later.

@@ -21,7 +21,7 @@ vrxen rx_en_src 0 pwl(0 0 12u 0 12.001u {vdd})
 rrxen rx_en_src rx_en 100
 
 xseq clk rst_n tx_en rx_en sleep tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd 0 antsw_seq
-xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
+xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 
 * PORTS
 rtx tx 0 50

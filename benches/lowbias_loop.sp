@@ -23,21 +23,21 @@ xwell_sh sh_b1 sh_b2 sh_b3 sh_dnw 0 sh_wells
 vdd vdd 0 {vdd}
 
 * TX: both lines low
-xbias_tx vdd 0 low_tx sense_tx lowbias
+xbias_tx vdd 0 low_tx sense_tx vdd lowbias
 xload_tx low_tx vdd 0 0 load_case
 lbreak_tx low_tx sense_tx 1g
 cbreak_tx sense_tx inj_tx 1
 vinj_tx inj_tx 0 dc 0 ac 1
 
 * ISOLATE: shunt line low
-xbias_iso vdd 0 low_iso sense_iso lowbias
+xbias_iso vdd 0 low_iso sense_iso vdd lowbias
 xload_iso low_iso vdd vdd 0 load_case
 lbreak_iso low_iso sense_iso 1g
 cbreak_iso sense_iso inj_iso 1
 vinj_iso inj_iso 0 dc 0 ac 1
 
 * RX: no line low
-xbias_rx vdd 0 low_rx sense_rx lowbias
+xbias_rx vdd 0 low_rx sense_rx vdd lowbias
 xload_rx low_rx vdd vdd vdd load_case
 lbreak_rx low_rx sense_rx 1g
 cbreak_rx sense_rx inj_rx 1

@@ -3,7 +3,7 @@
 * One copy of the low bias for each load, the loop broken at the sense pin by
 * an inductor that passes DC and a capacitor that injects AC.
 .subckt broken_loop vdd low sense
-xbias vdd 0 low sense lowbias
+xbias vdd 0 low sense vdd lowbias
 lbreak low sense 1g
 cbreak sense inj 1
 vinj inj 0 dc 0 ac 1

@@ -19,7 +19,7 @@ rant ant 0 50
 xmatch ant 0 match_inductor
 rrx rx 0 50
 
-xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
+xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 
 .save v(vdd) v(xdut.bias_low) v(xdut.xsh.n1) v(xdut.xsh.n4)
 

@@ -23,7 +23,7 @@ rrx rx_src rx 50
 xmatch ant_l 0 match_inductor
 rmatch ant_l ant 1m
 
-xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
+xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 
 .control
 let omega = 2*pi*0.9e9

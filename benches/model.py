@@ -161,7 +161,7 @@ def block_deck(header, netlist, devices, frequencies=(F0,)):
             low = "0"
             if low_rail == "lowbias":
                 low = f"{instance}_low"
-                lines.append(f"x{instance}_low vdd 0 {low} {low} lowbias")
+                lines.append(f"x{instance}_low vdd 0 {low} {low} vdd lowbias")
             lines += [
                 f"v{instance}_gin {instance}_gin 0 {gate_in}",
                 f"v{instance}_bin {instance}_bin 0 {bias_in}",
@@ -352,7 +352,7 @@ def cubic_deck(header, netlist):
 .param window={{104*period}}
 
 vdd vdd 0 {{vdd}}
-xlow vdd 0 low low lowbias
+xlow vdd 0 low low vdd lowbias
 
 * ON TX STACK BETWEEN 50 OHM PORTS
 vtg tg_in 0 {{vdd}}

@@ -19,7 +19,7 @@ rtx tx 0 50
 rrx rx 0 50
 xmatch ant 0 match_inductor
 
-xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
+xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 
 .control
 ac lin 1 0.9e9 0.9e9

@@ -35,7 +35,7 @@ cload load_c 0 {cload}
 xmatch ant 0 match_inductor
 rrx rx 0 50
 
-xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
+xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 
 * Breakpoints every 2 ps over the measured periods, while the settling part
 * runs at the 4 ps limit of the tran line. Coarser settling steps drift the

@@ -29,7 +29,7 @@ rant ant 0 50
 xmatch ant 0 match_inductor
 rrx rx 0 50
 
-xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias antsw
+xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 
 * Breakpoints every 2 ps over the measured periods, while the settling part
 * runs at the 4 ps limit of the tran line. Coarser settling steps drift the

@@ -76,6 +76,8 @@ set pin [gen_cell lowbias sky130_fd_pr__pfet_01v8 w 5 l 1 nf 1 m 1 guard 0 topc 
 set plvt [gen_cell lowbias sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1]
 set nmirror [gen_cell lowbias sky130_fd_pr__nfet_01v8 w 0.5 l 2 nf 1 m 1 guard 0 topc 0 botc 1]
 set nsink [gen_cell lowbias sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1]
+set nswitch [gen_cell lowbias sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1]
+set pswitch [gen_cell lowbias sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1]
 set rdivider [gen_cell lowbias sky130_fd_pr__res_high_po_0p35 w 0.35 l 240 nx 15 guard 0]
 set rmiller [gen_cell lowbias sky130_fd_pr__res_high_po_0p35 w 0.35 l 225 nx 2 guard 0]
 set c2 14.0
@@ -116,8 +118,8 @@ for {set i 1} {$i <= 11} {incr i 2} {link [expr {$xa0 + 0.03}] [expr {$xa0 + 0.4
 for {set i 2} {$i <= 12} {incr i 2} {link [expr {$divider_end - 0.45}] [expr {$divider_end - 0.03}] $i}
 link [expr {$miller_end - 0.45}] [expr {$miller_end - 0.03}] 15
 
-# dummies and the foot of the divider to the ring
-foreach row {0 13 14} {
+# dummies to the ring
+foreach row {0 14} {
     rect m1 [expr {$xring0 - 0.115}] [expr {$yr($row) - 0.125}] [expr {$xa0 + 0.5}] [expr {$yr($row) + 0.125}]
 }
 foreach row {0 14} {
@@ -139,6 +141,14 @@ foreach net {drive miller} row {15 16} {
 via via1 [expr {$divider_end - 1.0}] $yr(1)
 rect m2 [expr {$divider_end - 1.13}] [expr {$yr(1) - 0.2}] [expr {$xpb + 0.2}] [expr {$yr(1) + 0.2}]
 
+# foot of the divider out to the left margin, up on metal3 and along the top of the ring to the switch
+set xfoot 2.9
+set yfoot [expr {$yring1 + 0.4}]
+via via1 [expr {$xa0 + 0.24}] $yr(13)
+rect m2 [expr {$xfoot - 0.2}] [expr {$yr(13) - 0.2}] [expr {$xa0 + 0.37}] [expr {$yr(13) + 0.2}]
+via via2 $xfoot $yr(13)
+rect m3 [expr {$xfoot - 0.2}] [expr {$yr(13) - 0.2}] [expr {$xfoot + 0.2}] [expr {$yfoot + 0.2}]
+
 # CHANNEL ABOVE THE ARRAY
 set ymiller [expr {$yring1 + 1.0}]
 set ypb [expr {$yring1 + 1.8}]
@@ -148,7 +158,7 @@ set ypb [expr {$yring1 + 1.8}]
 # each end. Right column: the PMOS mirror over the sink. The PMOS mirror is
 # in units of 4/1, M1 centred on M0: M7 M1 M7 M0 M7 M1 between dummies.
 set xleft 4.0
-set xright 46.5
+set xright 54.0
 set xjdrive 5.0
 set xjmirror 5.8
 set xjlow 34.5
@@ -166,6 +176,14 @@ set n1 [finger_row $nmirror 8.3 [expr {$ytop - $top}] 3.0 [list $dummy $m4 $m5 $
     {vss mirror drive} {mirror vss}]
 set n2 [finger_row $nsink 31.0 [expr {$ytop - $sinktop}] 1.5 {{vss low drive} {vss low drive}} \
     {vss low} {drive}]
+
+# enable switches right of the sink: line clamp and the sink's gate, then the
+# divider's foot and the inverter
+lassign [layer_box $nswitch ndiff,ndiffc] - - - top
+set n3 [finger_row $nswitch 36.5 [expr {$ytop - $top}] 1.5 {{vss low enb} {vss drive enb}} \
+    {vss low drive} {enb}]
+set n4 [finger_row $nswitch 48.0 [expr {$ytop - $top}] 1.5 {{vss foot en} {vss foot en} {vss enb en}} \
+    {vss foot enb} {en}]
 set nbottom [expr {$ytop - $sinktop + $sinkgate - 1.25}]
 set ntop [expr {[dict get $n1 above,drive] + 0.8}]
 
@@ -185,6 +203,10 @@ set m1 {vdd tail pb}
 set m7 {vdd low pb}
 set p1 [finger_row $plvt 27.0 [expr {$ytop - $top}] 2.0 [list $dummy $m7 $m1 $m7 $m0 $m7 $m1 $dummy] \
     {vdd tail low pb} {pb vdd}]
+# pb pull-up and the inverter's PMOS, under the n-well ring's widened end
+lassign [layer_box $pswitch pdiff,pdiffc] - - - top
+set p3 [finger_row $pswitch 48.0 [expr {$ytop - $top}] 1.5 {{vdd pb en} {vdd enb en}} \
+    {vdd enb pb} {en}]
 set ptop [expr {[dict get $p1 above,pb] + 0.8}]
 
 # rings
@@ -238,6 +260,30 @@ rect m2 [expr {$xpb - 0.2}] $yr(1) [expr {$xpb + 0.2}] [expr {$ypb + 0.2}]
 rect m2 [expr {$xjpb - 0.2}] [expr {$ypb - 0.2}] [expr {$xpb + 0.2}] [expr {$ypb + 0.2}]
 jumper $xjpb [list $ypb [dict get $p1 below,pb]]
 
+# ENABLE WIRING
+# enb joins the inverter's two drains to the switches' gate track between
+# the rows, clear of the tail track and the pb jumper. The switches' low and
+# drive tracks run left into the sink's and the mirror's, and the foot comes
+# in on metal3 from the left margin.
+set xjenb 43.5
+set xjfoot 46.4
+set xjen 52.5
+track $n3 above,low 34.5 [dict get $n3 right]
+track $n3 above,drive [dict get $n1 right] [dict get $n3 right]
+jumper $xjenb [list [track $n3 below,enb [dict get $n3 left] [expr {$xjenb + 0.2}]] \
+    [track $n4 above,enb [expr {$xjenb - 0.2}] [dict get $n4 right]] \
+    [track $p3 above,enb [expr {$xjenb - 0.2}] [dict get $p3 right]]]
+set yt [track $n4 above,foot [expr {$xjfoot - 0.2}] [dict get $n4 right]]
+rect m3 [expr {$xfoot - 0.2}] [expr {$yfoot - 0.2}] [expr {$xjfoot + 0.2}] [expr {$yfoot + 0.2}]
+rect m3 [expr {$xjfoot - 0.2}] [expr {$yfoot - 0.2}] [expr {$xjfoot + 0.2}] [expr {$yt + 0.2}]
+via via2 $xjfoot $yt
+set yt [track $p3 above,pb [expr {$xjpb - 0.2}] [dict get $p3 right]]
+via via2 $xjpb $yt
+
+# en from the top edge down to both gate tracks
+set x1 [expr {$xjen + 0.2}]
+jumper $xjen [list [track $n4 below,en [dict get $n4 left] $x1] [track $p3 below,en [dict get $p3 left] $x1]]
+
 # sense from the left edge
 set xsense 3.3
 set ysense [track $p2 below,sense [expr {$xsense - 0.2}] [dict get $p2 left]]
@@ -245,8 +291,9 @@ via via2 $xsense $ysense
 rect m3 0 [expr {$ysense - 0.2}] [expr {$xsense + 0.2}] [expr {$ysense + 0.2}]
 
 # CAPACITORS
-# Both top plates on low. C2 (0.4 pF) leaves room for more devices beside the amplifier.
-set c2x [expr {$xright + 15.5}]
+# Both top plates on low. C2 stays clear of the widened rings, and C1 still
+# ends inside the array's width.
+set c2x 62.0
 set c2y [expr {$ypb + 1.0}]
 set c1x [expr {$c2x + $c2 + 1.66 + 1.5 + 0.2}]
 set c1y [expr {$yring1 + 0.8}]
@@ -294,6 +341,9 @@ portlabel vdd metal2 0 $ystrap $width $height 1
 portlabel vss metal2 0 0 $width 2.0 2
 portlabel low metal3 0 [expr {$ylow - 0.2}] 1.0 [expr {$ylow + 0.2}] 3
 portlabel sense metal3 0 [expr {$ysense - 0.2}] 1.0 [expr {$ysense + 0.2}] 4
+set yt [dict get $p3 below,en]
+rect m3 [expr {$xjen - 0.2}] $yt [expr {$xjen + 0.2}] $height
+portlabel en metal3 [expr {$xjen - 0.2}] [expr {$height - 1.0}] [expr {$xjen + 0.2}] $height 5
 
 select top cell
 save lowbias

@@ -120,7 +120,7 @@ def sequencer_instance(text, inner):
             nets.append(port)
         else:
             raise NetlistError(f"sequencer port {port} has no net in the macro")
-    missing = [net for net in DIGITAL + ["vdd", "vss"] if net not in nets]
+    missing = [net for net in DIGITAL + ["vdd", "vss"] + inner if net not in nets]
     if missing:
         raise NetlistError(f"the sequencer has no port for {', '.join(missing)}")
     cells = [line for line in body if line[0].lower() != "c"]

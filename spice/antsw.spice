@@ -9,13 +9,14 @@
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult={sw_pw_dnw_cj/0.00038945}
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult={sw_func_pw_dnw_cj}
 
-.subckt antsw ant tx rx vdd vss tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias
+.subckt antsw ant tx rx vdd vss tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias low_en
 
 * DRIVERS
 * Bias lines of the stacks that carry the TX swing return to a low level of
 * about 0.2 V, so the on stacks' junctions stay reverse-biased. The level is
 * sensed at the instance; the sense pin is separate for the loop-gain bench.
-xlow vdd vss bias_low bias_low lowbias
+* low_en low (sleep) turns the low bias off and holds bias_low at vss.
+xlow vdd vss bias_low bias_low low_en lowbias
 xdrv_txg tx_gate txg vdd vss vss driver
 xdrv_txb tx_bias txb vdd vss bias_low driver
 xdrv_rxg rx_gate rxg vdd vss vss driver

@@ -3,7 +3,8 @@ import pytest
 from layout import macro_netlist
 
 ASSEMBLY = """* top assembly
-.subckt antsw ant tx rx vdd vss tx_gate rx_gate
+.subckt antsw ant tx rx vdd vss tx_gate rx_gate low_en
+xlow vdd vss low low_en bias
 xdrv_tx tx_gate txg vdd vss vss driver
 xdrv_rx rx_gate rxg vdd vss vss driver
 xtx tx_a ant_t txg vdd vss b1 stack
@@ -22,7 +23,7 @@ d1 b1 vss diode_model area=1
 """
 
 SEQUENCER = """* routed
-.subckt antsw_seq clk rst_n tx_en rx_en sleep tx_gate rx_gate VPWR VGND
+.subckt antsw_seq clk rst_n tx_en rx_en sleep tx_gate rx_gate low_en VPWR VGND
 xcell1 clk tx_en tx_gate VPWR VGND sky130_fd_sc_hd__and2_1
 + 
 xcell2 rx_en rx_gate VPWR VGND sky130_fd_sc_hd__buf_1
@@ -32,10 +33,11 @@ cclk clk VGND 12f
 
 DRIVER = ".subckt driver in out vdd vss low\nXM1 out in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15\n.ends\n.end\n"
 STACK = ".subckt stack a b gate vdd vss body\nXM1 a gate b body sky130_fd_pr__nfet_01v8 W=5 L=0.15\n.ends\n"
+BIAS = ".subckt bias vdd vss low en\nXM1 low en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n"
 
 
 def build(assembly=ASSEMBLY, sequencer=SEQUENCER, leaves=None):
-    leaves = leaves or [("driver.spice", DRIVER), ("stack.spice", STACK)]
+    leaves = leaves or [("driver.spice", DRIVER), ("stack.spice", STACK), ("bias.spice", BIAS)]
     return macro_netlist.build(assembly, sequencer, leaves)
 
 
@@ -60,9 +62,20 @@ def test_sequencer_on_the_supplies_without_its_wire_capacitance():
     lines = build()
     body = macro(lines)
     assert body[0] == ".subckt antsw_macro tx ant rx vdd vss clk rst_n tx_en rx_en sleep"
-    assert body[1] == "xseq clk rst_n tx_en rx_en sleep tx_gate rx_gate vdd vss antsw_seq"
+    assert body[1] == "xseq clk rst_n tx_en rx_en sleep tx_gate rx_gate low_en vdd vss antsw_seq"
     assert not any(line.startswith("cclk") for line in lines)
     assert "xcell1 clk tx_en tx_gate VPWR VGND sky130_fd_sc_hd__and2_1" in lines
+
+
+def test_low_bias_enable_from_the_sequencer():
+    body = macro(build())
+    assert "xlow vdd vss low low_en bias" in body
+    assert body[0].split()[2:] == ["tx", "ant", "rx", "vdd", "vss", "clk", "rst_n", "tx_en", "rx_en", "sleep"]
+
+
+def test_assembly_port_without_a_sequencer_port_fails():
+    with pytest.raises(macro_netlist.NetlistError):
+        build(sequencer=SEQUENCER.replace("rx_gate low_en VPWR", "rx_gate VPWR"))
 
 
 def test_leaf_definitions_kept_without_end_card():
@@ -88,7 +101,7 @@ def test_resistor_between_two_ports_fails():
 
 def test_sequencer_port_without_a_net_fails():
     with pytest.raises(macro_netlist.NetlistError):
-        build(sequencer=SEQUENCER.replace("rx_gate VPWR", "ready VPWR"))
+        build(sequencer=SEQUENCER.replace("low_en VPWR", "low_en ready VPWR"))
 
 
 def test_missing_assembly_fails():

@@ -145,7 +145,7 @@ def test_the_project_match_file_reads():
     assert 1e-9 < lmatch < 100e-9 and qmatch > 1
 
 
-WIRING = """.subckt antsw ant tx rx vdd vss tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias
+WIRING = """.subckt antsw ant tx rx vdd vss tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias low_en
 xtx tx_a ant_t txg txb vdd vss tx_b1 tx_b2 tx_b3 tx_dnw tx_stack
 xrx ant_r rx_a rxg rxb vdd vss rx_b1 rx_b2 rx_b3 rx_dnw rx_stack
 xsh rx_s sh_b shg shb vdd vss sh_b1 sh_b2 sh_b3 sh_dnw shunt_stack

@@ -8,6 +8,7 @@ C {iopin.sym} -400 -400 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -400 -360 0 1 {name=p2 lab=vss}
 C {iopin.sym} -400 -320 0 1 {name=p3 lab=low}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=sense}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=en}
 T {REFERENCE} -200 -560 0 0 0.3 0.3 {}
 T {Divider of eleven and two equal 250 kOhm segments under an lvt diode: about 0.42 uA,
 and a tap at 2/13 of VDD less the diode drop (0.21 V at tt, 0.19 V at slow, 0.23 V at fast)} -200 -530 0 0 0.2 0.2 {}
@@ -66,7 +67,7 @@ C {lab_pin.sym} 980 -350 0 0 {name=l39 sig_type=std_logic lab=rb1}
 C {lab_pin.sym} 960 -380 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1060 -380 0 0 {name=R13 W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 -410 0 0 {name=l41 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 1060 -350 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -350 0 0 {name=l42 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 1040 -380 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {Drawn as 15 equal segments in one array, a dummy at each end} 100 -320 0 0 0.2 0.2 {}
 T {M0, M1 and M7 drawn as 4/1 units, each with its own source and drain,
@@ -131,3 +132,50 @@ C {lab_pin.sym} 800 290 0 0 {name=l77 sig_type=std_logic lab=low}
 C {lab_pin.sym} 800 350 0 0 {name=l78 sig_type=std_logic lab=miller}
 T {Drawn as one long unit of the same area} 460 380 0 0 0.2 0.2 {}
 T {Drawn as two 225 um segments beside the divider} 600 410 0 0 0.2 0.2 {}
+T {ENABLE} 1000 -200 0 0 0.3 0.3 {}
+T {en low opens the divider at its foot and lifts pb to vdd, so M0, the tail and the
+keep-alive stop, and holds the sink's gate and the line at vss. What is left is leakage:
+0.18 nA at tt and 0.85 nA at slow, extracted, from a transient} 1000 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -60 0 0 {name=M8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 -60 0 0 {name=lM8g sig_type=std_logic lab=en}
+C {lab_pin.sym} 1120 -90 0 1 {name=lM8t sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -60 0 1 {name=lM8b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -30 0 1 {name=lM8s sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 40 0 0 {name=M9 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 40 0 0 {name=lM9g sig_type=std_logic lab=en}
+C {lab_pin.sym} 1120 10 0 1 {name=lM9t sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1120 40 0 1 {name=lM9b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 70 0 1 {name=lM9s sig_type=std_logic lab=vss}
+T {Minimum inverter. With M10 and M11, en sees five 0.42/0.15 gates,
+about 7.5 fF with the cell's wiring} 1000 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -60 0 0 {name=M10 L=0.15 W=0.84 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1880 -60 0 0 {name=lM10g sig_type=std_logic lab=en}
+C {lab_pin.sym} 1920 -90 0 1 {name=lM10t sig_type=std_logic lab=foot}
+C {lab_pin.sym} 1920 -60 0 1 {name=lM10b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 -30 0 1 {name=lM10s sig_type=std_logic lab=vss}
+T {Foot switch as two 0.42/0.15 fingers: 1.2 kOhm on against the 500 kOhm under ref
+raises the level by 0.4 mV (one finger, 0.85 mV). Opened at the foot, the divider
+floats to vdd, so ref comes back from above on wake (0.46 V at 60 ns, within 10 mV
+by 0.29 us at tt and 0.38 us at slow) and the sink never holds the line under its level} 1800 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=M11 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1880 100 0 0 {name=lM11g sig_type=std_logic lab=en}
+C {lab_pin.sym} 1920 70 0 1 {name=lM11t sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 100 0 1 {name=lM11b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 130 0 1 {name=lM11s sig_type=std_logic lab=pb}
+T {Holds pb at vdd, so M0, M1 and M7 are off} 1800 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 230 0 0 {name=M12 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 230 0 0 {name=lM12g sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1120 200 0 1 {name=lM12t sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1120 230 0 1 {name=lM12b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 260 0 1 {name=lM12s sig_type=std_logic lab=vss}
+T {Sink's gate at vss in sleep. On wake the end nodes' charge lifts the line, and
+the line lifts this gate through the Miller capacitor before pb and the tail are
+back (within 10 mV by 0.24 us at tt and 0.33 us at slow), so the sink takes the charge without a start-up circuit.
+A kick capacitor from enb to pb gained 0.05 us at slow and was left out} 1000 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 230 0 0 {name=M13 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1880 230 0 0 {name=lM13g sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1920 200 0 1 {name=lM13t sig_type=std_logic lab=low}
+C {lab_pin.sym} 1920 230 0 1 {name=lM13b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 260 0 1 {name=lM13s sig_type=std_logic lab=vss}
+T {Holds the line at vss in sleep against the leakage of the drivers'
+pull-downs, and empties the 10 pF with a time constant of about 25 ns} 1800 280 0 0 0.2 0.2 {}

@@ -310,8 +310,12 @@ the input pair and the NMOS mirror each ABBA between dummies, the PMOS mirror
 in 4/1 units (M7 M1 M7 M0 M7 M1) between dummies, the divider as one array of
 fifteen identical 240 um segments in one orientation with a dummy at each
 end, the 450 um Miller resistor as two segments beside it, and the 10 pF and
-0.4 pF as MIM. Each has a configuration of kind analog with one row on the
-block alone (figures from the last CI run, extracted):
+0.4 pF as MIM. The enable switches sit right of the sink inside the same
+rings, and the divider's foot runs to them on met3 along the top of the
+array. The en pin is on the top edge, met3, at x = 52.3 to 52.7 um, so a wire
+from the sequencer on the right reaches it over the cell's top edge. Each has
+a configuration of kind analog with one row on the block alone (figures from
+the last CI run, extracted):
 
 | Block | Area (um^2) | Width x height (um) | Row | tt / slow / fast | Bound |
 |---|---|---|---|---|---|
@@ -408,6 +412,53 @@ the low bias. Its loop is shown stable by the
 lowbias_loop bench (phase margin at rest in TX, isolate and RX) and its
 start-up by the lowbias_startup bench (a 10 us supply ramp), both on its
 extracted layout with the stacks and drivers as load.
+
+The low bias has an enable, en, which the top assembly brings out as its port
+low_en for the sequencer's output of that name (the inverse of sleep). With en
+low the divider opens at its foot, pb rises to VDD so that the diode, the tail
+and the keep-alive stop, and the sink's gate and the line are held at VSS.
+With en high the block draws what it drew before (3.02, 2.32 and 4.00 uA at
+tt, slow and fast) at a level 0.4 to 0.5 mV higher, because of the foot
+switch. en drives a minimum inverter, the foot switch's two fingers and the pb
+pull-up, about 7.5 fF with the cell's wiring. The macro does not wire low_en yet, and every
+bench ties it to VDD.
+
+Sleep currents, from the last 1 us of a 2 us transient in sleep (every bias
+line at VDD, every gate at VSS, en low), extracted leaves, run outside CI:
+
+| Corner | Low bias alone (nA) | Top assembly (nA) |
+|---|---|---|
+| tt | 0.18 | 19.1 |
+| slow | 0.85 | 44.6 |
+| fast | 0.07 | 22.0 |
+
+A wake transient of the same assembly, also outside CI, raised en with every
+stack node at VDD and sent the sequencer's first bias edge 60 ns later through
+100 Ohm with 1 ns edges: into isolate (sh_bias falls, sh_gate rises), into TX
+(tx_bias and sh_bias fall, sh_gate rises, tx_gate rises 8 cycles later) and
+into RX (rx_bias falls, rx_gate rises 8 cycles later). The reference comes back
+from above, because the open divider floats to VDD, and the end nodes' charge
+lifts the line, which lifts the sink's gate through the Miller capacitor
+before the tail current is back. Times are from en rising, and the last node
+is the latest of n1 to n4 of every stack:
+
+| Wake | Corner | Level (mV) | Line peak (mV) | Least after the peak (mV) | Line within 10 mV (us) | Last node within 10 mV (us) |
+|---|---|---|---|---|---|---|
+| isolate | tt | 206.6 | 935 | 200.2 | 0.82 | 1.79 |
+| isolate | slow | 184.1 | 819 | 175.2 | 1.13 | 2.26 |
+| isolate | fast | 231.4 | 1008 | 226.7 | 0.56 | 1.39 |
+| TX | tt | 206.6 | 999 | 200.7 | 0.85 | 2.44 |
+| TX | slow | 183.9 | 862 | 176.2 | 1.20 | 3.02 |
+| TX | fast | 231.4 | 1136 | 226.6 | 0.58 | 1.94 |
+| RX | tt | 206.6 | 280 | 206.6 | 2.30 | 1.97 |
+| RX | slow | 184.0 | 256 | 183.8 | 3.08 | 2.39 |
+| RX | fast | 231.4 | 300 | 231.4 | 1.64 | 1.59 |
+
+With the bias edge 190 ns after en the figures moved by at most 0.1 us (last
+node 3.04 us for TX at slow). In the RX wake the amplifier sits at its rail
+while the keep-alive lifts the unloaded line, so the line passes its level by
+about 70 mV before it settles. For comparison, a change from isolate to TX
+with the low bias running peaks at 0.48 to 0.51 V.
 
 In RX mode the off TX stack gives about 16 dB of ANT-to-TX isolation at
 900 MHz, so about 2% of the received power, near 0.1 dB of RX loss, goes into

@@ -387,3 +387,30 @@ the least margin no further (another junction then limits), and 20 kOhm gave
 The first drawing of the shorter resistor shorted VDD to the well, because its
 far end then landed on the VDD pad; the resistor's far end now stays where it
 was and the pad runs from the bus.
+
+## Low bias enable
+
+The enable was first tried on a schematic copy of the low bias in a wake
+transient of the top assembly (every stack node at VDD, en rising, the first
+bias edge 60 ns later). A foot switch under the divider, a pull-up on pb and
+pull-downs on the sink's gate and on the line settled every wake at tt, slow
+and fast without a start-up circuit or a restart current: at slow the last
+stack node of the TX wake came within 10 mV at 2.96 us after en, and the line
+at 1.05 us. Opening the divider at its foot rather than at pb was chosen so
+that ref comes back from above. From below, the sink would hold the line under
+its level while the end nodes discharge into it, and only the keep-alive
+could lift it back. On the drawn block:
+
+- One 0.42/0.15 finger as the foot switch left 1.0 mV across it and raised the
+  level by 0.85 mV at tt (206.21 to 207.06 mV in lowbias_loop). The switch is
+  now two fingers, and the level is 206.64, 184.05 and 231.36 mV, 0.4 to
+  0.5 mV over the old one.
+- The sink's gate gained 2.4 fF of wiring (18.6 to 21.0 fF), most of it the
+  track to the pull-down, which passes over the sink. The phase margins fell
+  by 0.2 to 0.8 degrees: lowbias_loop 64.0, 55.6 and 57.7 degrees,
+  lowbias_lumped_stability 64.0, 51.5 and 57.7 degrees.
+- A kick capacitor of about 72 fF from enb to pb, tried on the schematic at
+  slow, brings pb down with en and moved the TX wake's last node from 2.96 to
+  2.91 us and the RX wake's line from 2.82 to 2.57 us. The gain was small, and the
+  capacitor also pushes pb 0.25 V over VDD at each entry into sleep (2.05 V
+  at tt), so it was left out.
