@@ -128,9 +128,13 @@ flow:
 
 # CONVERGENCE
 # tx at tt beside its reruns with half the step, reltol 1e-4 and a later window
-.PHONY: convergence
+.PHONY: convergence idle-convergence
 convergence: netlists layout merged seq-cosim
 	$(PYTHON) benches/convergence.py --corner tt
+
+# The idle current in TX with reltol 1e-4 and with gear integration
+idle-convergence: netlists layout merged seq-routed
+	$(PYTHON) benches/convergence.py --bench idle --corner tt --at mode=3
 
 # MODEL
 # Load-pull on the model at tt and slow, recorded in doc/load_pull.md. The

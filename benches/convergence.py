@@ -49,38 +49,66 @@ def late_window(deck):
     return replace(TRAN, "tran 4p 240n 235.5n 4p", deck)
 
 
-VARIANTS = [
-    ("tx", None, "bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-3"),
-    ("tx_half", half_step, "half step: 2 ps, 1 ps in the window"),
-    ("tx_reltol", tight_reltol, "reltol 1e-4"),
-    ("tx_late", late_window, "late window: 236 to 240 ns"),
-]
+def gear(deck):
+    return deck.replace("\n.control\n", "\n.options method=gear\n\n.control\n", 1)
 
 
-def write_variants(corner):
+# Each bench: its variants, the figures compared and the post command
+BENCHES = {
+    "tx": {
+        "variants": [
+            ("tx", None, "bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-3"),
+            ("tx_half", half_step, "half step: 2 ps, 1 ps in the window"),
+            ("tx_reltol", tight_reltol, "reltol 1e-4"),
+            ("tx_late", late_window, "late window: 236 to 240 ns"),
+        ],
+        "figures": FIGURES,
+        "post": POST,
+        "record": "tx.txt",
+    },
+    "idle": {
+        "variants": [
+            ("idle", None, "bench: trapezoidal, reltol 1e-3"),
+            ("idle_reltol", tight_reltol, "reltol 1e-4"),
+            ("idle_gear", gear, "gear integration"),
+        ],
+        "figures": ["idd_ua"],
+        "post": None,
+        "record": "idd_ua",
+    },
+}
+
+
+def write_variants(bench):
     (ROOT / FOLDER).mkdir(parents=True, exist_ok=True)
-    deck = (ROOT / "benches/tx.sp").read_text()
+    deck = (ROOT / f"benches/{bench}.sp").read_text()
     lines = ['include = "signoff/antsw.toml"', ""]
-    for name, change, _ in VARIANTS:
+    for name, change, _ in BENCHES[bench]["variants"]:
         if change is None:
             continue
-        if "tx.txt" not in deck or ".control" not in deck:
-            raise VariantError("benches/tx.sp has no record or control section")
+        if BENCHES[bench]["record"] not in deck or ".control" not in deck:
+            raise VariantError(f"benches/{bench}.sp has no record or control section")
         (ROOT / FOLDER / f"{name}.sp").write_text(change(deck))
-        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{FOLDER}/{name}.sp"',
-                  f'post = "{POST}"', "minutes = 60", ""]
-    config = ROOT / FOLDER / "convergence.toml"
+        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{FOLDER}/{name}.sp"']
+        if BENCHES[bench]["post"]:
+            lines.append(f'post = "{BENCHES[bench]["post"]}"')
+        lines += ["minutes = 60", ""]
+    config = ROOT / FOLDER / f"{bench}.toml"
     config.write_text("\n".join(lines))
     return config
 
 
 # RUNS
+# Each run has a folder of its own, so runs of one bench can go side by side.
 
-def start(name, config, corner):
-    config_arg = "signoff/antsw.toml" if name == "tx" else str(config.relative_to(ROOT))
+def start(name, config, corner, bench, at):
+    config_arg = "signoff/antsw.toml" if name == bench else str(config.relative_to(ROOT))
     log = open(ROOT / FOLDER / f"{name}.log", "w")
-    process = subprocess.Popen(["signoff", "sim", config_arg, name, "--corner", corner],
-                               cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    command = ["signoff", "sim", config_arg, name, "--corner", corner,
+               "--out", str(FOLDER / "runs" / name)]
+    if at:
+        command += ["--at", at]
+    process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     return process, log
 
 
@@ -93,14 +121,14 @@ def figures_of(name, corner):
     return {}
 
 
-def run_all(config, corner, jobs):
-    waiting = [name for name, _, _ in VARIANTS]
+def run_all(config, corner, jobs, bench, at):
+    waiting = [name for name, _, _ in BENCHES[bench]["variants"]]
     running = {}
     results = {}
     while waiting or running:
         while waiting and len(running) < jobs:
             name = waiting.pop(0)
-            running[name] = start(name, config, corner)
+            running[name] = start(name, config, corner, bench, at)
         pid, status, usage = os.wait4(-1, 0)
         for name, (process, log) in list(running.items()):
             if process.pid == pid:
@@ -116,37 +144,40 @@ def run_all(config, corner, jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Rerun tx with half the step, a tighter reltol and a later window.")
+        description="Rerun a bench with other steps, tolerances, windows or integration.")
+    parser.add_argument("--bench", choices=sorted(BENCHES), default="tx")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", help="a parameter of the runs, as signoff sim takes it (mode=3)")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
+    bench = BENCHES[args.bench]
 
     try:
-        config = write_variants(args.corner)
+        config = write_variants(args.bench)
     except VariantError as error:
         print(f"convergence: error: {error}", file=sys.stderr)
         return 1
 
     began = time.time()
-    results = run_all(config, args.corner, args.jobs)
+    results = run_all(config, args.corner, args.jobs, args.bench, args.at)
     wall = time.time() - began
 
-    table = ["| Run | " + " | ".join(FIGURES) + " | CPU s |",
-             "|---|" + "---|" * (len(FIGURES) + 1)]
+    table = ["| Run | " + " | ".join(bench["figures"]) + " | CPU s |",
+             "|---|" + "---|" * (len(bench["figures"]) + 1)]
     failed = False
-    reference = figures_of("tx", args.corner)
-    for name, _, about in VARIANTS:
+    reference = figures_of(args.bench, args.corner)
+    for name, _, about in bench["variants"]:
         figures = figures_of(name, args.corner)
         returncode, cpu = results[name]
-        missing = [figure for figure in FIGURES if figure not in figures]
+        missing = [figure for figure in bench["figures"] if figure not in figures]
         if missing:
             failed = True
             print(f"convergence: {name} printed no {' '.join(missing)}"
                   f" (exit {returncode}, see {FOLDER}/{name}.log)", file=sys.stderr)
         cells = []
-        for figure in FIGURES:
+        for figure in bench["figures"]:
             value = figures.get(figure, "none")
-            if name != "tx" and figure in figures and figure in reference:
+            if name != args.bench and figure in figures and figure in reference:
                 shift = float(figures[figure]) - float(reference[figure])
                 value = f"{value} ({shift:+.4f})"
             cells.append(value)
@@ -154,8 +185,9 @@ def main(argv=None):
 
     text = "\n".join(table)
     print(text)
-    print(f"\n{args.corner}, wall {wall:.0f} s; each shift is against the bench's own figure")
-    (ROOT / FOLDER / "table.md").write_text(text + "\n")
+    where = args.corner + (f", {args.at}" if args.at else "")
+    print(f"\n{where}, wall {wall:.0f} s; each shift is against the bench's own figure")
+    (ROOT / FOLDER / f"{args.bench}_table.md").write_text(text + "\n")
     return 1 if failed else 0
 
 

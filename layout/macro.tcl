@@ -239,7 +239,7 @@ load antsw_seq
 select top cell
 set seq_box [lmap v [box values] {expr {$v / 200.0}}]
 load antsw_macro
-foreach net $drivers {
+foreach net [concat low_en $drivers] {
     lappend offsets [expr {[lindex [label_at antsw_seq $net] 0] - [lindex $seq_box 0]}]
 }
 set centre [expr {($row_x0 + $row_x0 + 6 * $pitch - 4.0 - [lindex $seq_box 2] + [lindex $seq_box 0]) / 2.0}]
@@ -272,7 +272,7 @@ foreach net $drivers {
     incr k
 }
 set index 6
-foreach net {clk rst_n tx_en rx_en sleep} {
+foreach net {clk rst_n tx_en rx_en sleep ready} {
     lassign [to_macro antsw_seq {*}[label_at antsw_seq $net]] xp
     rect m2 [expr {$xp - 0.07}] [expr {$seq_y1 - 0.6}] [expr {$xp + 0.07}] $seq_y1
     rect m2 [expr {$xp - 0.15}] $seq_y1 [expr {$xp + 0.15}] $height
@@ -333,6 +333,23 @@ rect m3 [expr {$x - 0.4}] [expr {$ysense - 0.2}] [expr {$lb_x0 + 1.0}] [expr {$y
 rect m3 [expr {$x - 0.4}] [expr {$ylow - 0.2}] [expr {$lb_x0 + 1.0}] [expr {$ylow + 0.2}]
 drop_to $x $ylow $strip(low)
 lappend reach(low,driver) $x
+
+# Enable from the sequencer's first output: a track below the sequencer, up
+# the free column between the low bias and the guard ring, and over the low
+# bias's top edge to its en pin
+lassign [to_macro antsw_seq {*}[label_at antsw_seq low_en]] xp
+lassign [to_macro lowbias {*}[label_at lowbias en]] xe ye
+set en_track [expr {$row_y0 + 9.2 + 1.5 + 1.0 * [llength $drivers]}]
+set en_column [expr {($lb_x1 + $g_x0) / 2.0}]
+set over [expr {$lb_y1 + 2.0}]
+rect m2 [expr {$xp - 0.15}] [expr {$en_track - 0.2}] [expr {$xp + 0.15}] $seq_y0
+rect m2 [expr {$xp - 0.07}] $seq_y0 [expr {$xp + 0.07}] [expr {$seq_y0 + 0.6}]
+rect via2 [expr {$xp - 0.14}] [expr {$en_track - 0.14}] [expr {$xp + 0.14}] [expr {$en_track + 0.14}]
+rect m2 [expr {$xp - 0.2}] [expr {$en_track - 0.2}] [expr {$xp + 0.2}] [expr {$en_track + 0.2}]
+rect m3 [expr {$en_column - 0.2}] [expr {$en_track - 0.2}] [expr {$xp + 0.2}] [expr {$en_track + 0.2}]
+rect m3 [expr {$en_column - 0.2}] [expr {$en_track - 0.2}] [expr {$en_column + 0.2}] [expr {$over + 0.2}]
+rect m3 [expr {$xe - 0.2}] [expr {$over - 0.2}] [expr {$en_column + 0.2}] [expr {$over + 0.2}]
+rect m3 [expr {$xe - 0.2}] [expr {$lb_y1 - 1.0}] [expr {$xe + 0.2}] [expr {$over + 0.2}]
 
 # vss strap (bottom edge) and vdd strap (top edge) down to the strip
 foreach {net y dx} [list vss [expr {$lb_y0 + 1.0}] 4.0 vdd [expr {$lb_y1 - 1.0}] 6.0] {

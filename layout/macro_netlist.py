@@ -5,7 +5,7 @@ import sys
 ASSEMBLY = "antsw"
 MACRO = "antsw_macro"
 SEQUENCER = "antsw_seq"
-DIGITAL = ["clk", "rst_n", "tx_en", "rx_en", "sleep"]
+DIGITAL = ["clk", "rst_n", "tx_en", "rx_en", "sleep", "ready"]
 SUPPLIES = {"vpwr": "vdd", "vgnd": "vss", "vdd": "vdd", "vss": "vss"}
 
 

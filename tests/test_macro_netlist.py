@@ -23,7 +23,7 @@ d1 b1 vss diode_model area=1
 """
 
 SEQUENCER = """* routed
-.subckt antsw_seq clk rst_n tx_en rx_en sleep tx_gate rx_gate low_en VPWR VGND
+.subckt antsw_seq clk rst_n tx_en rx_en sleep tx_gate rx_gate low_en ready VPWR VGND
 xcell1 clk tx_en tx_gate VPWR VGND sky130_fd_sc_hd__and2_1
 + 
 xcell2 rx_en rx_gate VPWR VGND sky130_fd_sc_hd__buf_1
@@ -61,8 +61,8 @@ def test_well_diodes_and_strap_capacitors_left_out():
 def test_sequencer_on_the_supplies_without_its_wire_capacitance():
     lines = build()
     body = macro(lines)
-    assert body[0] == ".subckt antsw_macro tx ant rx vdd vss clk rst_n tx_en rx_en sleep"
-    assert body[1] == "xseq clk rst_n tx_en rx_en sleep tx_gate rx_gate low_en vdd vss antsw_seq"
+    assert body[0] == ".subckt antsw_macro tx ant rx vdd vss clk rst_n tx_en rx_en sleep ready"
+    assert body[1] == "xseq clk rst_n tx_en rx_en sleep tx_gate rx_gate low_en ready vdd vss antsw_seq"
     assert not any(line.startswith("cclk") for line in lines)
     assert "xcell1 clk tx_en tx_gate VPWR VGND sky130_fd_sc_hd__and2_1" in lines
 
@@ -70,12 +70,12 @@ def test_sequencer_on_the_supplies_without_its_wire_capacitance():
 def test_low_bias_enable_from_the_sequencer():
     body = macro(build())
     assert "xlow vdd vss low low_en bias" in body
-    assert body[0].split()[2:] == ["tx", "ant", "rx", "vdd", "vss", "clk", "rst_n", "tx_en", "rx_en", "sleep"]
+    assert body[0].split()[2:] == ["tx", "ant", "rx", "vdd", "vss", "clk", "rst_n", "tx_en", "rx_en", "sleep", "ready"]
 
 
 def test_assembly_port_without_a_sequencer_port_fails():
     with pytest.raises(macro_netlist.NetlistError):
-        build(sequencer=SEQUENCER.replace("rx_gate low_en VPWR", "rx_gate VPWR"))
+        build(sequencer=SEQUENCER.replace("rx_gate low_en ready VPWR", "rx_gate ready VPWR"))
 
 
 def test_leaf_definitions_kept_without_end_card():
@@ -101,7 +101,12 @@ def test_resistor_between_two_ports_fails():
 
 def test_sequencer_port_without_a_net_fails():
     with pytest.raises(macro_netlist.NetlistError):
-        build(sequencer=SEQUENCER.replace("low_en VPWR", "low_en ready VPWR"))
+        build(sequencer=SEQUENCER.replace("ready VPWR", "ready spare VPWR"))
+
+
+def test_sequencer_without_ready_fails():
+    with pytest.raises(macro_netlist.NetlistError):
+        build(sequencer=SEQUENCER.replace("ready VPWR", "VPWR"))
 
 
 def test_missing_assembly_fails():
