@@ -14,6 +14,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # PORT ELECTRICAL
 set inputs [get_ports {rst_n tx_en rx_en sleep}]
 set outputs [all_outputs]
+set lines [get_ports {tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias}]
+set pin_outputs [get_ports {low_en ready}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [concat [get_ports clk] $inputs]
 set_load 0.005 $outputs  ;# first inverter of a gate or bias driver, 1.5 um of gate, and its wire
 
@@ -25,10 +27,16 @@ set_max_delay -ignore_clock_latency 4.0 -from $inputs
 set_false_path -hold -from $inputs
 
 # OUTPUTS
-# The drivers capture nothing, so the outputs only need to settle within half
-# a cycle of the gated clock's edge.
-set_output_delay -clock clk -max [expr {0.5 * $period}] $outputs
-set_output_delay -clock clk -min 0.0 $outputs
+# The drivers capture nothing, so the six lines only need to settle within
+# half a cycle of the gated clock's edge.
+set_output_delay -clock clk -max [expr {0.5 * $period}] $lines
+set_output_delay -clock clk -min 0.0 $lines
+
+# low_en follows the sleep pin, and ready the pins, the falling-edge
+# synchronisers and the gated flops. The radio reads both without clk, so
+# they get the inputs' 4 ns bound from every start point and no output delay,
+# which a path from a pin could never meet.
+set_max_delay 4.0 -to $pin_outputs
 
 # DERATE
 set_timing_derate -early -cell_delay 0.95

@@ -7,7 +7,7 @@ import sys
 
 TOP = "antsw_seq"
 PORTS = ["clk", "rst_n", "tx_en", "rx_en", "sleep",
-         "tx_gate", "tx_bias", "rx_gate", "rx_bias", "sh_gate", "sh_bias"]
+         "tx_gate", "tx_bias", "rx_gate", "rx_bias", "sh_gate", "sh_bias", "low_en", "ready"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"0": "vss", "1": "vdd"}
 CLOCK_PINS = ("CLK", "CLK_N")

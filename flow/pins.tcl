@@ -1,10 +1,11 @@
 # PIN ROWS
-# The inputs face the macro's digital pins on the top edge and the outputs
-# face the drivers on the bottom edge, in the drivers' order from left to
-# right. Each row is spread evenly over the die on the vertical pin layer.
+# The inputs and ready face the macro's digital pins on the top edge, and the
+# outputs face the drivers on the bottom edge in the drivers' order from left
+# to right, low_en first because the low bias lies left of the drivers. Each
+# row is spread evenly over the die on the vertical pin layer.
 set pin_layer [lindex $::env(ANTSW_PIN_LAYER) 0]
-set inputs {clk rst_n tx_en rx_en sleep}
-set outputs {tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias}
+set inputs {clk rst_n tx_en rx_en sleep ready}
+set outputs {low_en tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias}
 
 proc place_pin_row {pins edge layer} {
   set block [ord::get_db_block]

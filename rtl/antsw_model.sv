@@ -423,6 +423,7 @@ module antsw_model #(
 
   real tau_gate [0:2], tau_bias [0:2];  // s
   real v_gate [0:2], v_bias [0:2];      // V, present gate and drain-source levels
+  real gate_goal [0:2], bias_goal [0:2];  // V, levels that the lines ask for
   real conduction [0:2];                // s of each stack, 0 to 1
   real conduction_used [0:2];           // s of the last network solve
   real state_time = 0.0;                // ps of the last level update
@@ -500,6 +501,8 @@ module antsw_model #(
     solves++;
   endtask
 
+  // Each level moves toward the goal that its line set at the last update,
+  // and the goals are then taken from the lines as they are now.
   task automatic advance_levels();
     real elapsed = ($realtime - state_time) * 1e-12;
     bit  moved = 1'b0;
@@ -507,13 +510,14 @@ module antsw_model #(
     mode_now = target_mode();
     settled = 1'b1;
     for (int s = 0; s < 3; s++) begin
-      real gate_goal = gate_target(stack_t'(s)), bias_goal = bias_target(stack_t'(s));
-      v_gate[s] = gate_goal + (v_gate[s] - gate_goal) * $exp(-elapsed / tau_gate[s]);
-      v_bias[s] = bias_goal + (v_bias[s] - bias_goal) * $exp(-elapsed / tau_bias[s]);
-      if ((v_gate[s] - gate_goal) ** 2 > SettledVolts ** 2) settled = 1'b0;
-      else v_gate[s] = gate_goal;
-      if ((v_bias[s] - bias_goal) ** 2 > SettledVolts ** 2) settled = 1'b0;
-      else v_bias[s] = bias_goal;
+      v_gate[s] = gate_goal[s] + (v_gate[s] - gate_goal[s]) * $exp(-elapsed / tau_gate[s]);
+      v_bias[s] = bias_goal[s] + (v_bias[s] - bias_goal[s]) * $exp(-elapsed / tau_bias[s]);
+      gate_goal[s] = gate_target(stack_t'(s));
+      bias_goal[s] = bias_target(stack_t'(s));
+      if ((v_gate[s] - gate_goal[s]) ** 2 > SettledVolts ** 2) settled = 1'b0;
+      else v_gate[s] = gate_goal[s];
+      if ((v_bias[s] - bias_goal[s]) ** 2 > SettledVolts ** 2) settled = 1'b0;
+      else v_bias[s] = bias_goal[s];
     end
     // Solve again once s has moved by a step, and once more when it stops
     for (int s = 0; s < 3; s++) begin
@@ -529,8 +533,10 @@ module antsw_model #(
   task automatic settle_now();
     mode_now = target_mode();
     for (int s = 0; s < 3; s++) begin
-      v_gate[s] = gate_target(stack_t'(s));
-      v_bias[s] = bias_target(stack_t'(s));
+      gate_goal[s] = gate_target(stack_t'(s));
+      bias_goal[s] = bias_target(stack_t'(s));
+      v_gate[s] = gate_goal[s];
+      v_bias[s] = bias_goal[s];
       conduction[s] = conduction_of(stack_t'(s));
     end
     state_time = $realtime;
@@ -761,6 +767,11 @@ module antsw_model #(
         sample_time += sample_step;
         #(sample_time - $realtime);
         take_sample();
+      end
+      // A line that moves between steps is taken at once.
+      forever begin
+        @(tx_gate, tx_bias, rx_gate, rx_bias, sh_gate, sh_bias);
+        advance_levels();
       end
       forever begin
         if (settled) @(tx_gate, tx_bias, rx_gate, rx_bias, sh_gate, sh_bias);

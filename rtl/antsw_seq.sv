@@ -71,6 +71,12 @@ module antsw_seq (
   assign mode_change = asleep ? confirmed
                               : (want_tx != tx_held) || (want_rx != (~tx_held & rx_held));
 
+  // MODE HELD AT THE PINS AND THE SECOND STAGE
+  logic pins_held, second_held;
+
+  assign pins_held   = tx_held ? tx_en : ~tx_en & (rx_en == rx_held);
+  assign second_held = tx_held ? tx_sync[1] : ~tx_sync[1] & (rx_sync[1] == rx_held);
+
   // CLOCK GATE
   // While the gate is shut the seen and held flops equal the synchronised
   // inputs, so the filter loses no sample when it skips a cycle.
@@ -120,20 +126,23 @@ module antsw_seq (
         sh_gate <= want_sh;
         count   <= count + 7'd1;
       end else if (count == ReadyCycles) begin
-        ready_q <= 1'b1;
+        ready_q <= second_held;
         count   <= 7'd0;
       end else if (count != 7'd0) begin
         count <= count + 7'd1;
+      end else begin
+        // A sample of another mode clears ready_q one edge before the filter
+        // can take it, so the held mode never moves under a high ready_q and
+        // ready cannot pulse at a mode change. A rejected sample restores it.
+        ready_q <= second_held & ~asleep;
       end
     end
 
   // READY
-  // Cleared by the pins themselves as soon as they ask for another mode, and
-  // back by itself when the filter rejects the request as a glitch.
-  logic pin_tx, pin_rx;
-
-  assign pin_tx = tx_en;
-  assign pin_rx = ~tx_en & rx_en;
-  assign ready  = ready_q & rst_n & ~sleep & (pin_tx == tx_held) & (pin_rx == (~tx_held & rx_held));
+  // ready falls within gate delays of a pin that asks for another mode. A
+  // one-sample glitch that has already ended takes it down again while the
+  // sample sits in the second synchroniser stage; the first stage may be
+  // metastable and is left out.
+  assign ready = ready_q & rst_n & ~sleep & pins_held & second_held;
 
 endmodule

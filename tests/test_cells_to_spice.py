@@ -10,7 +10,7 @@ cells_to_spice = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cells_to_spice)
 
 PORTS = ["clk", "rst_n", "tx_en", "rx_en", "sleep",
-         "tx_gate", "tx_bias", "rx_gate", "rx_bias", "sh_gate", "sh_bias"]
+         "tx_gate", "tx_bias", "rx_gate", "rx_bias", "sh_gate", "sh_bias", "low_en", "ready"]
 LIBRARY = """* kit cells
 .subckt sky130_fd_sc_hd__clkbuf_1 A VGND VNB VPB VPWR X
 X0 VGND A a_75_212# VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u

@@ -133,28 +133,82 @@ that the sequencer's model bench uses; `make model-params` regenerates it.
 
 ## Sequencer
 
-rtl/antsw_seq.sv is the break-before-make sequencer. tb/run_seq.sh (the seq
-bench) runs its self-checking bench and reset test, and then a second bench
-in which the sequencer drives the model through every mode change and input
-case. That bench fails on TX reaching RX with less than 25 dB of isolation, on
-TX passing while the shunt is off, and on a mode whose loss is not within
-0.05 dB of settled 5 us after its input, and prints model_failures. The flow
-bench (flow/run_flow.sh) takes the sequencer through the kit's stock
+rtl/antsw_seq.sv is the break-before-make sequencer. tx_en, rx_en and sleep
+pass a two-flop synchroniser on the falling edge of the free-running clock,
+and an input counts once it is equal in two samples. Everything else runs on
+the kit's gated clock, which is open only while a sample differs from the
+mode held or the count runs. A mode change moves every bias line at once,
+drops the gate of a series stack that turns off and raises the shunt gate if
+the shunt turns on; 8 cycles later the gate of the series stack that turns on
+rises, or the shunt gate falls when TX ends. One 7-bit count serves this dead
+time and ready.
+
+| Output | Meaning |
+|---|---|
+| tx_gate, tx_bias, rx_gate, rx_bias, sh_gate, sh_bias | the six driver inputs; every stack off (gates low, bias lines high) in reset and sleep |
+| low_en | low bias running, the inverse of the sleep pin |
+| ready | the mode held is the one that the pins ask for, 127 cycles after its first bias edge |
+
+rst_n low or sleep high put every stack off at once without the clock, and
+their release takes two falling edges. Leaving reset or sleep is then an
+ordinary mode change into the mode that the pins ask for, taken once the
+filter has confirmed them, so the first bias edge goes straight to that mode.
+From an input edge to the first bias edge takes at most 5 cycles, wakes
+included.
+
+ready falls within gate delays of a pin that asks for another mode. It also
+needs the second synchroniser stage to hold the mode, and its register is
+cleared on the gated edge after a sample of another mode arrives, one edge
+before the filter can take it. A pin that returns after two samples therefore
+cannot raise ready ahead of the mode change that follows, and the held mode
+never moves under a high ready register. When the filter rejects a one-sample
+glitch, ready comes back by itself within 3 cycles, with a second dip while
+that sample sits in the second stage. The PA starts on ready and must be off
+before tx_en falls, sleep rises or rst_n falls.
+
+tb/run_seq.sh (the seq bench) runs the self-checking bench and then a second
+bench in which the sequencer drives the model. The first prints failures and
+unknowns (any unknown output from power-up in reset onwards). Its monitors
+fail on overlapping series gates, TX without the shunt, a gate edge that is
+neither with a bias edge nor the dead time after it, ready high while the
+lines differ from the mode that the pins ask for or within 127 cycles of the
+last bias edge, ready falling with no pin to cause it, low_en not following
+sleep, and a gated clock pulse in reset or sleep. Its cases cover every mode
+change, sleep and reset in every mode and at eleven points of the counts,
+wakes into every mode with the exact release timing, inputs changing during
+a wake's filter and counts, glitches over and between falling edges, pulses
+of two samples, the clock stopped in sleep and 400 steps of random traffic
+with the PA on ready.
+
+The model bench drives two models of the switch from TX and ANT all the time
+and a third from TX by the PA alone. It fails on TX reaching RX with less
+than 25 dB of isolation or TX passing while the shunt is off (outside reset
+and sleep), on a mode whose losses are not within 0.05 dB of settled 5 us
+after its input (the all-off state included), and on any whole carrier
+period of a PA burst whose TX loss is not within 0.05 dB of the settled TX
+mode's, whose TX to RX isolation is under 25 dB or whose shunt is off. It
+prints model_failures. Reset and sleep turn every stack off at once and the
+shunt's gate falls faster than the TX stack's, so TX passes for a moment with
+the shunt off; the PA is off by then.
+
+The flow bench (flow/run_flow.sh) takes the sequencer through the kit's stock
 OpenROAD flow on sky130hd with the slow and fast corners, a 5% derate in the
 SDC and the kit's clock gate kept, and reads setup and hold slack (worst of
 slow and fast) and routing and antenna violations from the flow's final
 reports. The fast corner is the kit's ff_n40C_1v95 Liberty, 30 mV under the
-switch's 1.98 V, because the kit has no Liberty at 1.98 V.
+switch's 1.98 V, because the kit has no Liberty at 1.98 V. low_en and ready
+are read by the radio without the clock, so they have a 4 ns bound from every
+start point instead of an output delay.
 
 The flow's clock tree is cut to what the idle current allows: the tree
-builder takes only the gated clock, whose 14 flops the kit's dlclkp_1 drives
+builder takes only the gated clock, whose 18 flops the kit's dlclkp_1 drives
 directly, and flow/post_cts.tcl puts one clkbuf_1 on the free-running clock's
 seven sinks (the six falling-edge synchroniser flops and the clock gate). The
-inputs leave the 60 x 60 um die on its top edge and the six outputs on its
-bottom edge, on met2 (flow/pins.tcl). `make seq-routed` runs the flow and
-writes its routed netlist as kit cells with the clock nets' extracted
-capacitance (flow/cells_to_spice.py), which the idle bench simulates and the
-macro's LVS netlist takes without the capacitors.
+inputs and ready leave the 60 x 60 um die on its top edge and the seven
+outputs on its bottom edge, low_en first, on met2 (flow/pins.tcl). `make
+seq-routed` runs the flow and writes its routed netlist as kit cells with the
+clock nets' extracted capacitance (flow/cells_to_spice.py), which the idle
+bench simulates and the macro's LVS netlist takes without the capacitors.
 
 ## Convergence
 

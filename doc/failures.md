@@ -387,3 +387,42 @@ the least margin no further (another junction then limits), and 20 kOhm gave
 The first drawing of the shorter resistor shorted VDD to the well, because its
 far end then landed on the VDD pad; the resistor's far end now stays where it
 was and the pad runs from the bus.
+
+## Stale ready around the synchroniser
+
+The rewritten sequencer set ready = ready_q and the raw pins decoding to the
+mode held. Two cases of the new seq bench failed on it (173 failed checks of the
+final bench on that RTL):
+
+- A tx_en or rx_en pulse over two falling edges is confirmed by the filter,
+  but its pin is back before the mode change is made. ready came back with
+  the pin, the PA of the random traffic started on it, and ready fell again
+  when the sequencer left the mode two cycles later.
+- At every mode change the held mode moves to the one that the pins ask for
+  on the same gated edge that clears ready_q. The RTL run showed a pulse of
+  zero width on ready, which the monitor for a ready fall with no pin caught;
+  in gates it is a race between two flops.
+
+ready now also needs the second synchroniser stage to decode to the mode
+held, and ready_q is cleared on the gated edge after a sample of another mode
+reaches that stage, one edge before the filter can take it, and restored when
+the filter rejects the sample. The first stage stays out of ready because it
+may be metastable, so a one-sample glitch that has already ended takes ready
+down a second time for up to two cycles. The low_en and ready outputs then
+failed the flow's setup check by 16.5 ns, because both follow the pins and
+the SDC gave every output a half-cycle output delay on top of the inputs'
+4 ns bound. They now have a 4 ns bound from every start point and no output
+delay.
+
+## Model levels jumped after a quiet spell
+
+With the PA bench's probe model, TX read 0.55 dB of loss, less than its
+settled 0.663 dB, in a period where every line was off and every level was
+already at its final value. advance_levels moved each level toward the goal
+of the lines as they were at that moment, over the whole time since the last
+update. After a settled spell that was microseconds, so the first line change
+after it switched every level at once. Each level now moves toward the goal
+that its line set at the last update, the goals are then taken from the
+lines, and a line change is taken when it happens rather than at the next
+5 ns step. The tone bench, which holds its lines from time zero, gave
+identical records before and after.
