@@ -13,7 +13,8 @@ POST = ("python3 benches/rfmeasure.py tx.txt --f0 900e6 --avail-dbm 15.4 "
         "--out 'v(ant)' --iso 'v(rx)'")
 FIGURES = ["il_db", "hd3_dbc", "iso_db", "off_margin_v", "on_forward_v",
            "junction_margin_v"]
-SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+# "tx tt: il_db=..." or, with a parameter, "idle tt mode=3.0: idd_ua=..."
+SUMMARY = re.compile(r"^(\w+) (\w+)(?: [\w.=]+)?: (.*)$")
 
 TRAN = re.compile(r"^tran 4p 120n 115\.5n 4p$", re.M)
 PACE = re.compile(r"^vpace pace 0 pulse\(0 1 \{window - 20p\} 2p 2p 2p 8p 600\)$", re.M)

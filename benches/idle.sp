@@ -40,14 +40,17 @@ rrx rx 0 50
 + v(tx_gate) v(tx_bias) v(rx_gate) v(rx_bias) v(sh_gate) v(sh_bias)
 
 .control
-* A wake into a mode ends its count about 5.3 us after reset; sleep has none.
-* The stop time is kept as a string, because tran makes a new plot.
+* A wake into a mode ends its count about 5.2 us after reset, and sleep has
+* none. The stop time is kept as a string, because tran makes a new plot.
+* Each clock cycle of the sequencer's cells costs about 3 s of one core while
+* a count runs. A step limit of 5 ns rather than 1 ns cuts that by a sixth;
+* a looser trtol cut it further but let the gated flops miscount.
 if mode gt 0
-  set stop = 6.3e-6
+  set stop = 5.85e-6
 else
   set stop = 1.2e-6
 end
-tran 1n $stop 0 1n
+tran 1n $stop 0 5n
 let period = 38.46e-9
 
 * WINDOW

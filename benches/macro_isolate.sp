@@ -5,7 +5,8 @@
 vdd vdd 0 {vdd}
 
 * RESET HELD, CLOCK STOPPED
-* rst_n low forces isolate without a clock: series stacks off, shunt on.
+* rst_n low turns every stack off without a clock, the shunt too, so RX is
+* isolated by the off RX stack alone.
 vlow quiet 0 0
 rclk quiet clk 50
 rrst quiet rst_n 100
@@ -20,7 +21,8 @@ rtx tx 0 50
 rrx rx 0 50
 xmatch ant 0 match_inductor
 
-xdut tx ant rx vdd 0 clk rst_n tx_en rx_en sleep antsw_macro
+xdut tx ant rx vdd 0 clk rst_n tx_en rx_en sleep ready antsw_macro
+cready ready 0 10f
 
 .control
 op

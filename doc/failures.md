@@ -453,3 +453,32 @@ that its line set at the last update, the goals are then taken from the
 lines, and a line change is taken when it happens rather than at the next
 5 ns step. The tone bench, which holds its lines from time zero, gave
 identical records before and after.
+
+## Wake count of 640 cycles
+
+The first plan for the wearable's modes held the series stacks off after reset
+and after sleep for a wake count of 640 cycles (about 25 us), sized from the
+low bias's start-up of 12.6 to 18.3 us with margin, and raised ready 128
+cycles after the first bias edge. On the RTL it worked: the chip bench through
+d_cosim gave settle 3.79 us, ready_margin 1259 ns and wake_junctions 0.152 V
+at tt. The idle bench, which simulates the routed sequencer as transistors at
+about 2 s of one core a clock cycle, had to run through the wake to reach TX
+and RX, and did not finish within signoff's 30 minute time-out at tt, even as
+a 27 us run with the wake clocked at 52 MHz. The count also held every wake's
+first bias edge back by 25 us, so settle, timed from the input, would have
+failed on every wake. It was dropped. Reset and sleep now leave every stack
+off with its drains and sources at VDD, so leaving them is an ordinary mode
+change whose first bias edge discharges the stack's nodes into the low bias
+line, and the low bias is enabled in reset so that it is running at that
+edge. The wakes now settle in 1.4 to 3.1 us (chip bench, tt to slow).
+
+## Chip bench started outside reset
+
+The first run of the rewritten chip bench released rst_n at 0.2 us, as the old
+bench did. Its operating point is taken before d_cosim has evaluated the RTL,
+so every sequencer output starts at 0 V: every bias line low and every gate
+off, rather than the reset state. The stack nodes were still charging toward
+VDD when the sequencer left reset, and the figure for leaving reset into
+isolate (segment 0) measured that charging, not a real release. rst_n is now
+held for 5 us, so every node is within 10 mV of its reset level before the
+release, and the rest of the bench is shifted by 5 us.
