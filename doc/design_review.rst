@@ -6,9 +6,9 @@ specification and the plan, and a second review of the plan followed. Each
 row gives the failing case as found, its severity, what we changed, and the
 run that now covers it. Figures quoted here name their run. Rows 1 to 11 quote
 schematic figures from before the stacks were drawn; rows 12 to 21 quote the
-extracted stacks unless they say otherwise. Rows 22 to 32 come from the review
-of the work planned beyond the specification, and a row whose part is not
-built yet says so.
+extracted stacks unless they say otherwise. Rows 22 to 43 come from the
+reviews of the work planned beyond the specification and quote the drawn
+macro, and a row whose part is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -221,27 +221,32 @@ built yet says so.
      - With the clock stopped, sleep draws 2.82 uA at tt, nearly all of it the
        low bias, in the state where the wearable spends its life.
      - costs battery life
-     - Sleep as shutdown, with the low bias off and its line at VSS.
-     - not built yet (signoff/pending).
+     - Sleep as shutdown, with the low bias off and its line at VSS, and
+       every stack off with its drains and sources at VDD.
+     - shutdown at every corner (shutdown bench, clock stopped: 0.021, 0.046
+       and 0.024 uA at tt, slow and fast) and shutdown_goal at tt.
    * - 24
      - The PA is timed only by the datasheet's conditions, and the TX stack
        conducts 0.29 us after its bias edge with its nodes still at 1.04 V.
      - risks junctions in the first burst
      - A ready output, timed by a count and checked against the last node's
        settling.
-     - not built yet (signoff/pending).
+     - ready_margin and ready_latency on the chip bench at every corner; the
+       seq bench and the sequencer's model bench on the RTL.
    * - 25
      - Nothing holds TX off while the low bias starts after power-up (12.7 to
        18.7 us).
      - risks junctions after power-up
-     - A wake count after reset and after sleep.
-     - not built yet (signoff/pending).
+     - First planned as a wake count; replaced by rows 39 and 40. The low bias
+       runs in reset, and leaving reset or sleep is an ordinary mode change.
+     - settle, ready_margin and wake_junctions on the chip bench's wakes.
    * - 26
      - The settle figure leaves out the bodies, the deep n-wells and the
        low-bias line.
      - weakens settle and ready
      - Add them to the chip bench's settle figure.
-     - not built yet (signoff/pending).
+     - settle on the chip bench, which lists every body, deep n-well and the
+       low bias line beside the gates and drain-source nodes.
    * - 27
      - The drivers, the low bias and the sequencer were not drawn, the RF
        joins were a 0.1 Ohm allowance, and there was no macro layout or LEF.
@@ -266,21 +271,26 @@ built yet says so.
      - risks the off TX stack
      - The datasheet requires the PA off before tx_en falls, before sleep
        rises and before rst_n falls.
-     - not built yet for sleep and rst_n (signoff/pending); tx_en is in the
-       datasheet's conditions.
+     - the datasheet's conditions for all three; the seq bench's cases of
+       sleep and reset in every state, and the model bench's PA, which stops
+       before each.
    * - 30
      - A ready that falls only on the clock stays high for 115 to 192 ns after
        an input asks for another mode, and one cleared by a raw pin alone
        would stay low after a rejected glitch.
      - risks a PA burst into the wrong mode
-     - ready is ready_q gated by the raw pins decoding to the held mode.
-     - not built yet (signoff/pending).
+     - ready is ready_q gated by the raw pins decoding to the held mode, and
+       by the second synchroniser stage, so that a pin that returns after two
+       samples cannot raise it ahead of a mode change (doc/failures.md).
+     - the seq bench's glitch and two-sample cases and its ready monitors;
+       ready_latency.
    * - 31
      - With the planned wake count the idle bench would measure TX inside the
        count and never reach RX.
      - risks a false idd
-     - The idle bench measures each mode after ready with every count ended.
-     - not built yet (signoff/pending).
+     - No wake count (row 40). The idle bench runs once a mode and measures
+       13 periods that open one period after the gated clock's last edge.
+     - idd, one run a mode at tt.
    * - 32
      - The idle bench simulated one clock buffer with no wire load, while the
        macro places the flow's routed tree (eleven clkbuf_8, five on the free
@@ -292,3 +302,73 @@ built yet says so.
        lumped capacitors. The macro's LVS netlist generator drops those
        capacitors, the well diodes and the lumped wiring.
      - idd on the idle bench (9.21 uA at tt), and the macro's LVS.
+   * - 33
+     - At slow, 1.62 V and VSWR 10 the TX deep n-well goes 64 mV forward to
+       the substrate.
+     - breaks the junction requirement at VSWR 10
+     - The TX deep n-well's resistor and capacitor re-sized with the RX
+       feed-forward capacitors, under ruggedness rows.
+     - not built yet (signoff/pending, vswr10).
+   * - 34
+     - The routed sequencer costs about 2 s of one core a clock cycle, so the
+       idle bench through a 640-cycle wake ran past the tool's time-out.
+     - blocks idd and CI time
+     - No wake count, one idle run a mode, at most 600 s a run.
+     - the README's run-time table from the last CI run.
+   * - 35
+     - The power sweep and load-pull records predate the macro, and put the
+       first forward junction 0.6 dB too high.
+     - stale records
+     - Both records rerun on the current netlists.
+     - doc/power_sweep.md and doc/load_pull.md, and the model's power limit
+       beside them in the README.
+   * - 36
+     - The idle current moves by up to 4% with the integration method.
+     - risks idd
+     - A convergence record of the idle current.
+     - make idle-convergence, recorded in the README.
+   * - 37
+     - .ci/run installed pytest with pip into the first python3, which the
+       distribution's Python refuses.
+     - blocks CI off this image
+     - .ci/run makes a virtual environment of the first python3 and installs
+       pytest and numpy there.
+     - CI from a clean clone with /usr/bin first on PATH.
+   * - 38
+     - The datasheet said that the drivers and the low bias stay schematic.
+     - wrong document
+     - Corrected.
+     - the datasheet's performance section.
+   * - 39
+     - A wake into isolate from a low bias line at VSS needs 9 to 12 us,
+       because only the keep-alive lifts the shunt's nodes.
+     - breaks settle on the wake
+     - Reset and sleep leave the shunt off with its nodes at VDD, so the
+       first bias edge lifts the line.
+     - settle and ready_margin on the chip bench's wake into isolate and its
+       release from reset.
+   * - 40
+     - A wake count holds every wake's first bias edge back and costs 460 to
+       590 clock cycles in every idle run.
+     - breaks settle and the budget
+     - No wake count.
+     - settle, ready_latency and the run-time table.
+   * - 41
+     - Idle windows keyed to ready print nothing in sleep and after reset
+       into isolate, and hold the gated clock's last edge in RX and TX.
+     - risks a false or missing idd
+     - The window opens one period after the gated clock's last edge (in
+       sleep once the low bias line is at VSS), and the run prints no figure
+       if the gated clock or a line moves inside it.
+     - idd.
+   * - 42
+     - A stress deck that took the phase as a parameter would run one of the
+       four phases that the locked rows name.
+     - weakens the stress rows
+     - benches/stress.sp keeps its four-phase loop.
+     - stress_vds, stress_gate and the junction rows.
+   * - 43
+     - make table failed on a fresh clone, because it built no layout.
+     - blocks the README's main command
+     - Every target builds what its run needs.
+     - tests/test_make_table.py, which runs make table in a clean clone.

@@ -18,8 +18,11 @@ NETLIST = {
     "tx": "extracted", "rx": "extracted", "stress": "extracted", "chip": "extracted",
     "idle": "extracted", "match": "extracted", "lowbias_loop": "extracted",
     "lowbias_startup": "extracted", "model": "model and extracted", "comp": "model",
-    "seq": "RTL", "flow": "routed layout",
+    "seq": "RTL", "flow": "routed layout", "shutdown": "extracted",
 }
+
+# The idle bench's runs, one a mode
+MODES = {0: "sleep, clock running", 1: "isolate", 2: "RX", 3: "TX"}
 
 # Printed figures that no row holds, for the datasheet's own tables
 RETURN_LOSS = [
@@ -196,6 +199,23 @@ def power_table(run):
     return "\n".join(lines)
 
 
+def idle_table(run):
+    path = Path(run) / "spec" / "values.csv"
+    currents = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"].split()
+            if record["row"] != "idd" or len(where) != 2 or not where[1].startswith("mode="):
+                continue
+            currents[int(float(where[1].split("=")[1]))] = float(record["value"])
+    if sorted(currents) != sorted(MODES):
+        raise TableError(f"{path}: idd has modes {sorted(currents)}, not {sorted(MODES)}")
+    lines = ["| Mode | idd at tt (uA) |", "|---|---|"]
+    for mode, about in MODES.items():
+        lines.append(f"| {about} | {currents[mode]:.2f} |")
+    return "\n".join(lines)
+
+
 # OUTPUT
 
 def replace_block(path, name, text):
@@ -225,6 +245,7 @@ def main(argv=None):
         replace_block(args.datasheet, "return loss", match)
         replace_block(args.datasheet, "budget", budget_table(args.run))
         replace_block(args.datasheet, "power", power_table(args.run))
+        replace_block(args.datasheet, "idle", idle_table(args.run))
     except TableError as error:
         print(f"results_table: error: {error}", file=sys.stderr)
         return 1

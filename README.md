@@ -14,7 +14,9 @@ about 0.2 V rather than ground, so that every junction of an on stack stays
 reverse-biased at full swing. The stacks, the driver and the low bias are
 drawn in Magic, every bench simulates their extracted netlists, and
 antsw_macro assembles them with the sequencer's routed layout into one hard
-macro with its LEF.
+macro with its LEF. Sleep is a shutdown in which every stack and the low bias
+are off, and a ready output tells the PA when the switch has settled after a
+mode change or a wake.
 
 ```
    TX --|30p|-- TX series (3 nfet) --|30p|--+-- ANT --- L (Q 30, off-core) to ground
@@ -84,15 +86,56 @@ operating point, at the steady state recorded under Convergence below.
 
 A negative on_forward_v means that every junction of the on stacks is
 reverse-biased by that much. The chip bench measures its loss in 12-period
-bursts inside a 43 us run, and its TX loss agrees with the tx bench's steady
-state within a few thousandths of a dB at every corner (same table). Each
-stack's own configuration adds the R_on rows under Layout. The idle bench runs
-at tt only, because the specification holds static current at the typical
-corner. The stretch rows are printed and gate nothing.
+bursts inside a 94 us run through every mode change and wake, and its TX loss
+agrees with the tx bench's steady state within a few thousandths of a dB at
+every corner (same table). Each stack's own configuration adds the R_on rows
+under Layout. The idle bench runs at tt only, because the specification holds
+static current at the typical corner, once for each mode (0 sleep with the
+clock running, 1 isolate, 2 RX, 3 TX), and idd gives the range of the four.
+The shutdown bench gives the current in sleep with the clock stopped. The
+stretch rows are printed and gate nothing.
 
 The [datasheet](doc/datasheet.md) has the pins, modes and operating conditions, the return
 loss, the TX loss budget, power handling and load-pull, switching, static
 current and area, with plots.
+
+## Set-up and use
+
+Required tools: ngspice 45 with d_cosim and ivlng, xschem, Magic, Netgen,
+KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock flow
+(OpenROAD-flow-scripts) under FLOW_HOME, Python 3 with numpy and pytest, and
+`signoff`, the project's sign-off command, with the SKY130 PDK under
+PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. Open items
+stand in signoff/pending and are printed by every check, so a run with open
+items ends in SIGNOFF OPEN.
+
+Build everything from source, run the unit tests and every sign-off
+configuration (the command CI runs, about half an hour on 8 cores):
+
+    make check
+
+Build what the main bench needs and run it, TX at 14 dBm at every corner,
+with its table (about a minute on 8 cores):
+
+    make table
+
+Longer runs, recorded and kept out of CI:
+
+| Target | Run | Record |
+|---|---|---|
+| make convergence | tx at tt with half the step, reltol 1e-4 and a later window | doc/failures.md |
+| make idle-convergence | the idle bench in TX at tt with reltol 1e-4 and with gear integration | Convergence below |
+| make power-sweep | tx over available power at tt and slow | doc/power_sweep.md |
+| make load-pull | the model at VSWR 3, 5 and 10, every 15 degrees, tt and slow | doc/load_pull.md |
+| make model-params | the model bench at tt, for the sequencer's model bench | rtl/antsw_model_tt.svh |
+| make flow | the stock flow of the sequencer | build/flow |
+| make strap-caps | Magic's flat extraction of the macro against its stacks' | the strap capacitors in spice/antsw.spice |
+| make macro-png | the macro's picture | doc/macro.png |
+| make plots | the datasheet's plots from the last `make check` and the records above | doc/*.png |
+
+`make plots` installs matplotlib into build/venv from PyPI, because the
+machine's Python has none. doc/results_table.py writes the results tables of
+this file and the datasheet from a run's records.
 
 ## Matching inductor
 
@@ -222,6 +265,20 @@ kit's pw2dn card, whose series resistance ngspice scales to about 1 pOhm. The
 top assembly therefore uses the kit's noresistor variant of that card, with
 the corner's capacitance parameters.
 
+`make idle-convergence` reruns the idle bench in TX at tt with a tenfold
+tighter reltol and with gear integration, each with its window found afresh:
+
+| Run | idd_ua | CPU s |
+|---|---|---|
+| bench: trapezoidal, reltol 1e-3, step at most 5 ns | 8.683 | 393 |
+| reltol 1e-4 | 8.434 (-0.249) | 870 |
+| gear integration | 7.911 (-0.772) | 588 |
+
+The bench's setting reads the highest current of the three, so the idd row
+errs on the safe side by about 3% against the tighter reltol. Gear reads 9%
+lower, in the same direction as an earlier comparison on 2 us of the idle
+deck before the modes were rebuilt (4% lower).
+
 ## Bench run times
 
 Wall time of one run of each bench in the last CI run (a clean clone with
@@ -261,7 +318,8 @@ from the last CI run.
 | tests/faults/rx_gate_driver_slip.patch | RX gate driver wired to the RX bias line in the top assembly | rx_il, 23.9 to 25.3 dB at every corner |
 | tests/faults/rx_feedforward_tenth.patch | RX drain-gate feed-forward capacitor sized and drawn at a tenth of its value | stress_gate, 2.693 V at every corner |
 | tests/faults/stack_gate_strap_short.patch | TX stack gate wires drawn short of their spine | LVS of tx_stack |
-| tests/faults/seq_short_dead_time.patch | dead-time counter ending one cycle early (7 cycles for 8) | sequencer_bench, 160 failures |
+| tests/faults/seq_short_dead_time.patch | dead-time count ending one cycle early (7 cycles for 8) | sequencer_bench, 857 failures |
+| tests/faults/seq_ready_early.patch | ready count ending one cycle early (126 cycles for 127) | sequencer_bench, 883 failures |
 | tests/faults/macro_lines_swapped.patch | RX stack and shunt drops taking the gate and bias lines the wrong way round in the macro | LVS of antsw_macro |
 
 The feed-forward fault also moves the model, whose parameters come from the
@@ -412,17 +470,22 @@ doc/macro.png is generated from the macro's GDS by `make macro-png`
 | rx | bottom | met3 | 740.3 to 780.3 |
 | vdd | ring, labelled on the top side | met4 | inner ring |
 | vss | ring, labelled on the top side | met4 | outer ring |
-| clk, rst_n, tx_en, rx_en, sleep | top | met2 | 354.4, 366.3, 378.3, 390.3, 402.2 |
+| clk, rst_n, tx_en, rx_en, sleep, ready | top | met2 | 355.4, 365.6, 375.7, 385.8, 395.5, 405.6 |
 
 The macro is 829.6 x 286.6 um, 237,763 um^2 against the project's bound of
 250,000 um^2 (row macro_area). signoff/antsw_macro.toml asks for DRC in both
 decks, LVS against a netlist with the sequencer's kit cells, the LEF check, the
-area, and macro_isolation: ANT to RX of the extracted macro held in reset
-(isolate) at 900 MHz, at least the specification's 25 dB, 39.1, 37.9 and
-39.6 dB at tt, slow and fast (last CI run). The LVS netlist comes from
+area, and macro_isolation: ANT to RX of the extracted macro held in reset at
+900 MHz, at least the specification's 25 dB, 26.8, 26.2 and 27.3 dB at tt,
+slow and fast (last CI run). Reset now turns every stack off, the shunt too,
+so RX is isolated by the off RX stack alone; with the shunt on, as reset left
+it before, the same bench gave 39.1, 37.9 and 39.6 dB. The LVS netlist comes from
 spice/antsw.spice through layout/macro_netlist.py, which shorts the lumped
 wiring resistors, drops the well diodes and the strap and clock-net
-capacitors, and adds the routed sequencer, so the two cannot drift.
+capacitors, and adds the routed sequencer, so the two cannot drift. The
+sequencer's low_en output runs below the sequencer to a free column left of
+the guard ring and over the low bias's top edge to its en pin, and ready runs
+up to the top edge with the inputs.
 antsw_macro is not listed in signoff/antsw.toml, which simulates the leaves
 from their own layouts.
 
@@ -474,8 +537,9 @@ and the keep-alive stop, and the sink's gate and the line are held at VSS.
 With en high the block draws what it drew before (3.02, 2.32 and 4.00 uA at
 tt, slow and fast) at a level 0.4 to 0.5 mV higher, because of the foot
 switch. en drives a minimum inverter, the foot switch's two fingers and the pb
-pull-up, about 7.5 fF with the cell's wiring. The macro does not wire low_en yet, and every
-bench ties it to VDD.
+pull-up, about 7.5 fF with the cell's wiring. The macro wires low_en from the
+sequencer, the chip, idle and shutdown benches drive it from the sequencer, and
+the other benches tie it to VDD.
 
 Sleep currents, from the last 1 us of a 2 us transient in sleep (every bias
 line at VDD, every gate at VSS, en low), extracted leaves, run outside CI:
@@ -530,39 +594,6 @@ line was budgeted at 1.1 Ohm a path before the stacks were drawn.
 spice/antsw.spice now carries 0.07 to 0.14 Ohm at each stack end, computed by
 sheet and via resistance from the stacks' met4 straps and via3 arrays and the
 macro's met3 joins to its pins, because extraction is capacitance only.
-
-## Set-up and use
-
-Required tools: ngspice 45 with d_cosim and ivlng, xschem, Magic, Netgen,
-KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock flow
-(OpenROAD-flow-scripts) under FLOW_HOME, Python 3 with numpy and pytest, and
-`signoff`, the project's sign-off command, with the SKY130 PDK under
-PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. Open items
-stand in signoff/pending and are printed by every check, so a run with open
-items ends in SIGNOFF OPEN.
-
-Build everything from source, run the unit tests and every sign-off
-configuration (the command CI runs):
-
-    make check
-
-Longer runs, recorded and kept out of CI:
-
-| Target | Run | Record |
-|---|---|---|
-| make table | tx at every corner | its table in build/signoff |
-| make convergence | tx at tt with half the step, reltol 1e-4 and a later window | doc/failures.md |
-| make power-sweep | tx over available power at tt and slow | doc/power_sweep.md |
-| make load-pull | the model at VSWR 3, 5 and 10, every 15 degrees, tt and slow | doc/load_pull.md |
-| make model-params | the model bench at tt, for the sequencer's model bench | rtl/antsw_model_tt.svh |
-| make flow | the stock flow of the sequencer | build/flow |
-| make strap-caps | Magic's flat extraction of the macro against its stacks' | the strap capacitors in spice/antsw.spice |
-| make macro-png | the macro's picture | doc/macro.png |
-| make plots | the datasheet's plots from the last `make check` and the records above | doc/*.png |
-
-`make plots` installs matplotlib into build/venv from PyPI, because the
-machine's Python has none. doc/results_table.py writes the results tables of
-this file and the datasheet from a run's records.
 
 ## Sources
 

@@ -7,7 +7,8 @@ LNA, and an RX shunt stack grounds the LNA input whenever TX is on. Each stack
 is three nfet_01v8 devices in deep n-well between two 30 pF MIM blocking
 capacitors, biased by DC-block biasing, so the switch needs no negative rail.
 A break-before-make sequencer, clocked by the radio's 26 MHz reference, orders
-the gate and bias edges. The board adds one 15 nH inductor with a Q of at
+the gate and bias edges and raises ready once the switch has settled. In sleep
+every stack and the low bias are off, and the switch draws leakage only. The board adds one 15 nH inductor with a Q of at
 least 30 from ANT to ground.
 
 ## Pins
@@ -19,27 +20,43 @@ least 30 from ANT to ground.
 | RX | output | to the LNA, 50 Ohm, DC-free | bottom, met3, 740.3 to 780.3 |
 | VDD | supply | 1.62 to 1.98 V | inner ring, met4 top and bottom, met3 sides |
 | VSS | supply | ground; the shunt returns to the top side of the ring | outer ring, met4 top and bottom, met3 sides |
-| tx_en, rx_en, sleep | input | 1.8 V logic, asynchronous to clk | top, met2, 378.3, 390.3, 402.2 |
-| clk | input | 26 MHz radio reference | top, met2, 354.4 |
-| rst_n | input | asynchronous active-low reset, released on clk | top, met2, 366.3 |
+| tx_en, rx_en, sleep | input | 1.8 V logic, asynchronous to clk | top, met2, 375.7, 385.8, 395.5 |
+| clk | input | 26 MHz radio reference, may stop in sleep | top, met2, 355.4 |
+| rst_n | input | asynchronous active-low reset, released on clk | top, met2, 365.6 |
+| ready | output | the mode asked for is held and settled; the PA may drive | top, met2, 405.6 |
 
 The positions are those of build/layout/antsw_macro.lef, written by Magic from
 the drawn macro (`make macro`).
 
 ## Modes
 
-| Mode | Inputs | TX series | RX series | RX shunt |
-|---|---|---|---|---|
-| TX | tx_en=1, sleep=0 (rx_en ignored) | on | off | on |
-| RX | tx_en=0, rx_en=1, sleep=0 | off | on | off |
-| Isolate | tx_en=0 and rx_en=0, or sleep=1, or rst_n=0 | off | off | on |
+| Mode | Inputs | TX series | RX series | RX shunt | Low bias | clk | ready |
+|---|---|---|---|---|---|---|---|
+| TX | tx_en=1, sleep=0 (rx_en ignored) | on | off | on | on | running | high once settled |
+| RX | tx_en=0, rx_en=1, sleep=0 | off | on | off | on | running | high once settled |
+| Isolate | tx_en=0, rx_en=0, sleep=0 | off | off | on | on | running | high once settled |
+| Reset | rst_n=0 | off | off | off | on | running or stopped | low |
+| Sleep | sleep=1 | off | off | off | off, line at VSS | may stop | low |
 
-An input counts once two samples of clk agree, and the first bias edge follows
-within 5 cycles (192 ns). On a mode change every bias line moves at once and
-the series gate that turns off falls at once. The series gate that turns on
-rises 8 cycles (308 ns) later. The shunt turns on with the change into TX and
-turns off 8 cycles after TX ends, so it conducts before and after TX. sleep
-and rst_n force isolate without a clock.
+An off stack has its drains and sources at VDD. An input counts once two
+samples of clk agree, and the first bias edge follows within 5 cycles
+(192 ns). On a mode change every bias line moves at once and the series gate
+that turns off falls at once. The series gate that turns on rises 8 cycles
+(308 ns) later. The shunt turns on with the change into TX and turns off
+8 cycles after TX ends, so it conducts before and after TX. sleep and rst_n
+turn every stack off at once without a clock. Leaving them is an ordinary
+mode change into the mode that the pins ask for, with no wake count.
+
+ready rises 127 cycles (4.88 us) after the first bias edge of the last mode
+change, after every gate, drain-source, body, deep n-well and low bias node
+has settled within 10 mV at every corner. It falls within gate delays of a
+pin that asks for another mode, and comes back by itself when the input filter
+rejects the change as a glitch. It is low in reset and sleep.
+
+Sleep is a shutdown. With the clock stopped the switch draws 0.021 uA at tt,
+0.046 uA at slow and 0.024 uA at fast (shutdown bench, extracted leaves and the
+routed sequencer as the kit's extracted cells). Fast devices at 85 C draw far
+more, 2.07 uA at 1.62 V and 4.22 uA at 1.98 V (Crossings).
 
 ## Operating conditions
 
@@ -51,15 +68,17 @@ and rst_n force isolate without a clock.
 | PA power delivered to ANT | 14 dBm for the rows below, at most the power limit under Power handling |
 | antenna load | 50 Ohm for the loss rows, VSWR 3 at any phase for the stress and junction rows |
 | PA port in RX mode | 50 Ohm |
-| clk | 26 MHz, running in every mode |
+| clk | 26 MHz while awake; it may stop in sleep and in reset |
 
-The PA may drive only once the switch has settled after tx_en rises, that is
-5 us later. In the chip bench at tt the TX stack starts to conduct 0.29 us
-after its bias edge, while its drains and sources are still at 1.04 V, and the
-off RX stack's ANT-side node has reached only 1.59 V of its 1.8 V. PA power in
-the first microseconds can therefore drive junctions forward. tx_en must fall
-only after the PA has stopped, because the TX stack turns off at once and
-would face the PA's open-circuit swing. In RX mode the PA port must present 50 Ohm (or a PA that is off but
+The PA must follow ready:
+
+- It starts to drive only once ready is high.
+- It is off before tx_en falls, before sleep rises and before rst_n falls,
+  because each of these turns the TX stack off at once, which would then face
+  the PA's open-circuit swing. There is no turn-off guard, and ready falling
+  is the PA's stop signal, not a licence to keep driving.
+
+In RX mode the PA port must present 50 Ohm (or a PA that is off but
 terminated), because the off TX stack passes about 2% of the received power
 into it, and the RX loss figures assume that termination.
 
@@ -71,9 +90,9 @@ spec/values.csv). Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, res
 and cap high) and fast (ff, 1.98 V, -20 C, res and cap low). The stress rows
 run at 1.98 V, except junctions_vswr_low_supply at 1.62 V, and the mismatch
 rows give the range of five fixed-seed samples at tt. The netlist column says
-what was simulated. Extracted means the three stacks from their layouts with
-merged fingers, while the drivers and the low bias stay schematic, as the
-specification has it for the loss, isolation and harmonic rows. The model rows
+what was simulated. Extracted means every analog leaf from its layout: the
+three stacks with merged fingers, the drivers and the low bias, with the
+macro's RF straps as lumped elements. The model rows
 compare the real-number model with the extracted transistors in one bench.
 The logic rows run the RTL in Icarus and the routed layout in the stock
 OpenROAD flow.
@@ -237,27 +256,50 @@ stress bench (VSWR 3, four phases) is the reference for the stress rows.
 ## Switching
 
 An input counts once two samples of clk agree, and the first bias edge follows
-within 5 cycles (192 ns), as the seq bench checks on the RTL. The settling
-time of every gate and bias node (row settle), the least dead time between the
-two series stacks (no_overlap) and the least time by which the shunt leads and
-outlasts TX (shunt_lead) are in the performance table, from the chip bench on
-the extracted stacks with the sequencer's RTL. Settling is slowest at slow,
-where the end nodes' 30 pF and the 20 kOhm bias resistors are both high.
+within 5 cycles (192 ns), as the seq bench checks on the RTL. The chip bench
+runs the extracted switch with the sequencer's RTL through leaving reset into
+isolate, every change between TX, RX and isolate, entries into sleep from RX
+and isolate, and wakes from sleep into isolate, RX and TX. Its settle figure
+is timed from the input edge and covers every gate, drain-source, body and
+deep n-well node and the low bias line. ready_margin is the least time by
+which ready follows the last of these nodes into its 10 mV band, and
+ready_latency the longest time from an input edge to ready, over every change
+and wake. After the wake into TX the PA's first burst starts on ready and runs
+for 108 periods (120 ns), and wake_junctions is the least reverse bias of any
+junction over that burst. The figures are in the performance table. Settling
+is slowest at slow, where the end nodes' 30 pF and the 20 kOhm bias resistors
+are both high, and a wake settles sooner than an ordinary change (1.3 to
+3.1 us against 3.0 to 4.6 us), because the low bias line takes the end nodes'
+charge from VDD at once.
 
-![A mode change from isolate to TX at 1 us and to RX at 8 us](mode_change.png)
+![Entry into sleep at 75 us and a wake into TX at 82 us](mode_change.png)
 
-The plot is the chip bench's record at tt in the last CI run: the sequencer's
-three gate lines, and the first gate and the ANT-side drain node of each
-stack. The spikes at 7.9 us are the bench's TX burst.
+The plot is the chip bench's record at tt in the last CI run: the pins, low_en
+and ready, the sequencer's three gate lines, the first gate and the ANT-side
+drain node of the stacks and the low bias line. At 75 us sleep turns every
+stack off and low_en low, and the nodes rise to VDD. At 82 us the wake into TX
+raises low_en, the first bias edge discharges the TX stack's and the shunt's
+nodes into the low bias line, tx_gate rises 8 cycles later, and ready follows
+127 cycles after the bias edge. The burst that starts on ready shows at ANT
+as the spike at 87 us.
 
 ## Static current
 
 The idle bench (tt, 1.8 V) simulates the sequencer as the stock flow routed it
 for the macro, as the kit's extracted cells with the flow's net capacitances
 lumped, with clk running at 26 MHz, together with the extracted drivers, low
-bias and stacks, and takes the worst of sleep, TX and RX (row idd). The
-sequencer's free-running synchronisers and clock gate take most of it, and the
-low bias about 2.9 uA.
+bias and stacks. It runs once a mode, each from reset into its mode, and
+measures 13 clock periods that open one period after the gated clock's last
+edge (row idd). The sequencer's free-running synchronisers and clock gate take
+most of it, and the low bias about 3.0 uA outside sleep.
+
+<!-- BEGIN idle: generated by doc/results_table.py, do not edit -->
+<!-- END idle -->
+
+With the clock stopped in sleep the shutdown bench reads the current from a
+transient after every node has settled (row shutdown, at most 0.5 uA at every
+corner, and a goal of 0.1 uA at tt): 0.021, 0.046 and 0.024 uA at tt, slow and
+fast.
 
 ## Area
 

@@ -482,3 +482,23 @@ VDD when the sequencer left reset, and the figure for leaving reset into
 isolate (segment 0) measured that charging, not a real release. rst_n is now
 held for 5 us, so every node is within 10 mV of its reset level before the
 release, and the rest of the bench is shifted by 5 us.
+
+## Idle run at the edge of its budget
+
+The first idle run in TX (tt, the deck stepping at most 1 ns and running to
+6.3 us) took 590 s of one core against the 600 s budget: 10,760 time points,
+about 3.6 s a clock cycle while the ready count runs, because the gated flops
+then take every edge. The sequencer alone (the same deck without the switch)
+took 504 s, so its cells set the cost. Three ways to cheapen a cycle were
+tried on scratch copies of the TX run:
+
+- reltol 3e-3: 516 s, and the gated clock was still running at the end of the
+  run. The count had not ended where it should, so the window never opened.
+- trtol 20 for the default 7: 439 s, and the same miscount (ready never rose,
+  the gated clock still running at 5.47 us).
+- A step limit of 5 ns: 423 s, 8.683 uA against 8.646 uA with 1 ns, with the
+  count ending where it should.
+
+The idle deck now steps at most 5 ns and stops at 5.85 us, 0.1 us after its
+window closes. The looser tolerances are not used: a setting under which the
+kit's cells miscount gives a current of some other circuit.
