@@ -168,8 +168,10 @@ il_error_db. The power limit is the ANT voltage at which the first junction of
 any stack in TX mode loses its reverse bias, from the stacks' DC levels and
 their transfers from ANT at 900 MHz. The comp bench sweeps the model in power
 for p01db_stretch. The transistor power sweep (`make power-sweep`,
-doc/power_sweep.md) finds the first forward junction at 21.25 dBm delivered at
-tt and 20.34 dBm at slow, 0.49 and 0.48 dB above the model's limit. The model
+doc/power_sweep.md), rerun on the drawn macro's netlists, finds the first
+forward junction at 20.60 dBm delivered at tt and 19.24 dBm at slow, 0.17 and
+0.63 dB under the model's limit of 20.77 and 19.87 dBm, so the model is now
+the optimistic one (datasheet, Power handling). The model
 load-pull (`make load-pull`, doc/load_pull.md) covers VSWR 3, 5 and 10 every
 15 degrees at tt and slow. rtl/antsw_model_tt.svh holds the tt parameters
 that the sequencer's model bench uses; `make model-params` regenerates it.
@@ -259,8 +261,10 @@ bench simulates and the macro's LVS netlist takes without the capacitors.
 and a window 120 ns later. On the final design (extracted stacks with the TX
 well capacitor, 15 nH) it moved IL by at most 0.0001 dB, HD3 by at most
 0.05 dB and every junction figure by at most 2.0 mV (the tables of this run
-and the earlier one are in doc/failures.md). The power sweep reran its limit
-point at half the step, with shifts of 0.0001 dB, 0.04 dB and 3.7 mV. Most of the spread seen before came from the
+and the earlier one are in doc/failures.md). The power sweep on the drawn
+macro reran its limit point at half the step: IL moved by 0.0001 dB and HD3
+by 0.21 and 0.53 dB, but the junction margin there rose by 21 mV at tt and
+43 mV at slow, so the sweep's limits are not settled in step and lie low. Most of the spread seen before came from the
 kit's pw2dn card, whose series resistance ngspice scales to about 1 pOhm. The
 top assembly therefore uses the kit's noresistor variant of that card, with
 the corner's capacitance parameters.

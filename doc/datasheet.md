@@ -210,32 +210,36 @@ from the last clean-clone CI run.
 <!-- END power -->
 
 The transistor power sweep (`make power-sweep`, record in doc/power_sweep.md)
-checks the limit outside CI. It runs the tx bench on the extracted stacks at
-tt and slow with the available power stepped up from 14 dBm delivered.
+checks the limit outside CI. It runs the tx bench on the extracted leaves with
+the macro's straps at tt and slow, with the available power stepped up from
+14 dBm delivered.
 
 | Transistor sweep | tt | slow |
 |---|---|---|
-| first junction forward (limit), delivered (dBm) | 21.25 | 20.34 |
-| a junction 0.1 V forward, delivered (dBm) | 21.77 | 20.91 |
-| loss grown by 0.1 dB, delivered (dBm) | runs stop from 24.17 dBm available | 23.02 |
+| first junction forward (limit), delivered (dBm) | 20.60 | 19.24 |
+| a junction 0.1 V forward, delivered (dBm) | 21.21 | 19.96 |
+| loss grown by 0.1 dB | not reached; runs stop from 23.17 dBm available | not reached; runs stop from 21.77 dBm available |
 | junction that goes first | TX deep n-well to b1 | TX deep n-well to b1 |
 
-The model's limit is 0.49 dB below the sweep's at tt (20.76 against
-21.25 dBm) and 0.48 dB below at slow (19.86 against 20.34 dBm). The model
-adds each junction's DC level and its carrier swing linearly, with no
-harmonics and capacitances fixed at their bias point, and both find a TX stack
-well junction first. At the limit the loss itself has grown by only 0.014 dB
-at tt and 0.031 dB at slow, so we give P0.1dB as the model's figure, which is
-set by the junction and not by compression of the loss. At slow it is
-20.1 dBm against the 20 dBm stretch row. Above the limit the switch still passes power (the loss grows by 0.1 dB
-only at 23.0 dBm at slow), but a junction conducts, which the specification
-does not allow.
+On the drawn macro the model's limit is 0.17 dB above the sweep's at tt (20.77
+against 20.60 dBm) and 0.63 dB above at slow (19.87 against 19.24 dBm), so
+the model is now optimistic by that much. Before the macro was drawn it was
+0.49 dB below at both corners, and the change has not been traced. The sweep's limit point is itself not settled in
+step: halving the step there raised the least junction margin by 21 mV at tt
+and 43 mV at slow, so the transistor limit at a finer step lies higher, toward
+the model's. Both find a TX stack well junction first. At the limit the loss
+itself has grown by only 0.005 dB at tt and 0.007 dB at slow, so P0.1dB is
+given as the model's figure, which is set by the junction and not by
+compression of the loss. At slow it is 20.1 dBm against the 20 dBm stretch
+row, and the transistor sweep puts the first forward junction 0.9 dB lower.
+Above the limit the switch still passes power, but a junction conducts, which
+the specification does not allow.
 
 ![Delivered power and HD3 against input power](power.png)
 
 HD3 at 14 dBm delivered is in the performance table (tx bench). Against
 power, the transistor sweep's HD3 rises by about 2.1 dB a dB, from
--78.8 dBc at 14 dBm to -64.1 dBc at 21 dBm delivered at tt. The model's HD3
+-78.4 dBc at 14 dBm to -63.1 dBc at 21 dBm delivered at tt. The model's HD3
 reads 3.9 to 4.4 dB worse than the transistors at 14 dBm (model bench, every
 corner). No row holds it, and the load-pull HD3 below carries the same
 margin.
