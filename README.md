@@ -369,6 +369,27 @@ driver's output resistance and the drawn low bias's phase margin held at all
 four crossings (worst 158 Ohm with ss devices cold, phase margin at least
 55.2 degrees), and so did the macro's isolation (at least 37.7 dB).
 
+The wearable's modes were run at the same four crossings on the final design
+(`signoff sim` of chip and shutdown at each, all leaves extracted), and
+shutdown also with fast devices hot at the highest supply (ff, 1.98 V, 85 C,
+res and cap low), where leakage is largest:
+
+| Crossing | chip settle_us | ready_margin_ns | wake_junction_margin_v | shunt_ns | shutdown idd_ua |
+|---|---|---|---|---|---|
+| ss, -20 C | 4.42 | 594 | 0.094 | 94 | 0.0013 |
+| ff, 85 C, 1.62 V | 3.05 | 1960 | 0.144 | 294 | 2.07 |
+| ss, res and cap low | 2.89 | 2118 | 0.110 | 237 | 0.046 |
+| ff, res and cap high | 4.79 | 217 | 0.192 | 291 | 0.024 |
+| ff, 85 C, 1.98 V | | | | | 4.22 |
+
+Every chip row held, ready_latency was 5.01 us at each, and ready came 217 ns
+after the last node at its tightest (ff devices, high passives, -20 C). Sleep
+with fast devices hot misses the shutdown row's 0.5 uA: 2.07 uA at 1.62 V and
+4.22 uA at 1.98 V. A run with the supplies split at 1.98 V put 1.33 uA in each
+of the three gate drivers, whose 28 um pull-up is off and leaks while its
+output is low, 0.05 uA in each bias driver and 0.015 uA in the whole
+sequencer. The case stands in signoff/pending.
+
 ## Layout
 
 layout/stacks.tcl draws the three stacks in Magic from the kit's device

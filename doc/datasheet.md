@@ -250,9 +250,9 @@ margin.
 loads of VSWR 3, 5 and 10, every 15 degrees, at tt and slow, and records
 delivered power, HD3 and the linear estimates of device voltages and junction
 margins in doc/load_pull.md. At VSWR 3 and 5 no point fails at either corner.
-The worst HD3 at VSWR 3 is -65.6 dBc at tt and -61.4 dBc at slow. At VSWR 10,
-slow, four phases from 330 to 15 degrees reach the power limit, and at
-0 degrees HD3 is -39.9 dBc. At tt no point fails up to VSWR 10. The transistor
+The worst HD3 at VSWR 3 is -65.6 dBc at tt and -61.1 dBc at slow (the
+rerun of the records on the drawn macro). At VSWR 10, slow, four phases from
+330 to 15 degrees reach the power limit, and at 0 degrees HD3 is -40.8 dBc. At tt no point fails up to VSWR 10. The transistor
 stress bench (VSWR 3, four phases) is the reference for the stress rows.
 
 ![HD3 against load phase](load_pull.png)
@@ -327,6 +327,13 @@ sequencer sit inside a VSS guard ring away from the RF straps.
 
 The shortest benches were run once outside CI at crossings of the
 specification's ranges, on the extracted stacks (README, Crossing runs). Every
-row held. The least margins were settle at 4.91 us with ff devices and high
+row built at the time held. The least margins were settle at 4.91 us with ff devices and high
 passives at -20 C, and a junction margin of 0.091 V at VSWR 3 and 1.62 V with
 ss devices at -20 C.
+
+The modes were run at the same crossings on the final design. Every chip row
+held (settle at most 4.79 us, ready at least 217 ns after the last node, the
+wake burst's junctions at least 0.094 V). Sleep with fast devices at 85 C
+draws 2.07 uA at 1.62 V and 4.22 uA at 1.98 V, against 0.5 uA at the three
+corners. The gate drivers' output pull-ups leak 1.33 uA each there, and the
+case stands open (README, Crossing runs).
