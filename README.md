@@ -56,32 +56,37 @@ operating point, at the steady state recorded under Convergence below.
 | stress_vds | stress.vds_v | at most 1.4 V | 0.969 | 0.969 | 0.969 | extracted |
 | stress_gate | stress.vgate_v | at most 2.6 V | 2.492 | 2.477 | 2.507 | extracted |
 | stress_vds_mismatch | stress.vds_v | at most 1.4 V | 0.968 to 0.969 |  |  | extracted |
-| junctions | tx.junction_margin_v | at least 0 V | 0.146 | 0.108 | 0.184 | extracted |
+| junctions | tx.junction_margin_v | at least 0 V | 0.146 | 0.108 | 0.185 | extracted |
 | junctions_vswr | stress.junction_margin_v | at least 0 V | 0.163 | 0.155 | 0.174 | extracted |
-| junctions_vswr_mismatch | stress.junction_margin_v | at least 0 V | 0.154 to 0.171 |  |  | extracted |
-| settle | chip.settle_us | at most 5 us | 3.789 | 4.603 | 3.014 | extracted |
-| no_overlap | chip.dead_ns | at least 0 ns | 292.4 | 292.1 | 294.0 | extracted |
-| idd | idle.idd_ua | at most 10 uA | 9.208 |  |  | extracted |
+| junctions_vswr_mismatch | stress.junction_margin_v | at least 0 V | 0.154 to 0.172 |  |  | extracted |
+| settle | chip.settle_us | at most 5 us | 3.789 | 4.603 | 3.012 | extracted |
+| no_overlap | chip.dead_ns | at least 0 ns | 292.4 | 292.1 | 293.9 | extracted |
+| idd | idle.idd_ua | at most 10 uA | 6.210 to 8.690 |  |  | extracted |
 | function_tt | chip.tx_il_db | at most 1.4 dB | 0.672 |  |  | extracted |
 | function | chip.tx_il_db | at most 1.4 dB | 0.672 | 0.770 | 0.607 | extracted |
 | model_agreement | model.il_error_db | at most 0.2 dB | 0.001 | 0.001 | 0.001 | model and extracted |
 | sequencer_bench | seq.failures | at most 0 | 0 |  |  | RTL |
 | sequencer_reset | seq.unknowns | at most 0 | 0 |  |  | RTL |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 3.506 |  |  | routed layout |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.129 |  |  | routed layout |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.163 |  |  | routed layout |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.124 |  |  | routed layout |
 | flow_routed | flow.violations | at most 0 | 0 |  |  | routed layout |
 | tx_il_stretch | tx.il_db | at most 1 dB (stretch) | 0.670 | 0.766 | 0.606 | extracted |
 | p01db_stretch | comp.p01db_dbm | at least 20 dBm (stretch) | 21.0 | 20.1 | 21.7 | model |
-| shunt_lead | chip.shunt_ns | at least 0 ns | 292.1 | 292.4 | 293.7 | extracted |
+| shunt_lead | chip.shunt_ns | at least 0 ns | 292.1 | 177.3 | 293.6 | extracted |
 | off_margin | tx.off_margin_v | at least 0 V | 1.127 | 0.959 | 1.290 | extracted |
-| on_forward | tx.on_forward_v | at most 0.1 V | -0.146 | -0.108 | -0.184 | extracted |
+| on_forward | tx.on_forward_v | at most 0.1 V | -0.146 | -0.108 | -0.185 | extracted |
 | stress_off_margin | stress.off_margin_v | at least 0 V | 0.942 | 0.936 | 0.928 | extracted |
 | stress_on_forward | stress.on_forward_v | at most 0.1 V | -0.163 | -0.155 | -0.174 | extracted |
 | return_loss | match.rl_worst_db | at least 15 dB | 16.46 | 16.13 | 16.41 | extracted |
-| junctions_vswr_low_supply | stress.junction_margin_v | at least 0 V | 0.107 | 0.096 | 0.118 | extracted |
-| lowbias_stability | lowbias_loop.pm_deg | at least 45 deg | 64.6 | 55.8 | 58.5 | extracted |
-| lowbias_startup | lowbias_startup.startup_us | at most 50 us | 15.14 | 18.26 | 12.56 | extracted |
+| junctions_vswr_low_supply | stress.junction_margin_v | at least 0 V | 0.107 | 0.097 | 0.118 | extracted |
+| lowbias_stability | lowbias_loop.pm_deg | at least 45 deg | 64.0 | 55.6 | 57.7 | extracted |
+| lowbias_startup | lowbias_startup.startup_us | at most 50 us | 15.28 | 18.48 | 12.66 | extracted |
 | sequencer_model_bench | seq.model_failures | at most 0 | 0 |  |  | RTL |
+| ready_margin | chip.ready_margin_ns | at least 0 ns | 1220.6 | 407.0 | 1997.8 | extracted |
+| ready_latency | chip.ready_latency_us | at most 5.5 us | 5.010 | 5.010 | 5.010 | extracted |
+| wake_junctions | chip.wake_junction_margin_v | at least 0 V | 0.151 | 0.112 | 0.187 | extracted |
+| shutdown | shutdown.idd_ua | at most 0.5 uA | 0.021 | 0.046 | 0.024 | extracted |
+| shutdown_goal | shutdown.idd_ua | at most 0.1 uA (stretch) | 0.021 |  |  | extracted |
 <!-- END rows -->
 
 A negative on_forward_v means that every junction of the on stacks is
@@ -286,31 +291,35 @@ deck before the modes were rebuilt (4% lower).
 ## Bench run times
 
 Wall time of one run of each bench in the last CI run (a clean clone with
-nothing beside it, 8 cores, with other simulations of the project sharing the
-machine for part of it), from its deck to the last file it wrote; for seq and
-flow, which write no deck, from their first file to their last. Each ngspice
-run is one thread, so this is about its CPU time when it had a core to itself.
+../shared beside it, 8 cores, with other simulations of the project sharing
+the machine), from its deck to the last file it wrote; for the command
+benches (seq, flow, model, comp), which write no deck, from their first file
+to their last. Each ngspice run is one thread, so this is about its CPU time
+when it had a core to itself. Every run stays under the 600 s budget.
 
 | Bench | One run (s) | Runs in CI |
 |---|---|---|
-| tx | 42 to 44 | 3 |
+| tx | 35 to 37 | 3 |
 | rx | about 1 | 3, and 3 more for the RX driver fault |
 | match | 1 to 2 | 3 |
-| stress (four phases) | 122 to 143 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
-| chip | 150 to 157 | 3 |
-| idle | 822 | 1 |
-| seq (both logic benches) | 27 | 1, and 1 more for the dead-time fault |
-| flow | 100 | 1 |
-| lowbias_loop, lowbias_startup | 1 to 4 | 3 each |
+| stress (four phases) | 125 to 146 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
+| chip (94 us, every mode change and wake) | 336 to 345 | 3 |
+| idle, sleep with the clock running | 58 | 1 |
+| idle, isolate, RX and TX (each through its ready count) | 388 to 390 | 1 each |
+| shutdown | 60 to 68 | 3 |
+| model | 89 to 91 | 3 |
+| comp | 54 to 60 | 3 |
+| seq (both logic benches) | 81 | 1, and 2 more for the sequencer faults |
+| flow | 88 | 1 |
+| lowbias_loop, lowbias_startup | 1 to 6 | 3 each |
 | stack_ron (each stack) | about 1 | 3 each |
 
-The whole CI (.ci/run) took 1624 s from that clone. signoff's spec check of
-signoff/antsw.toml took 998 s and its fault check 320 s; the macro's
-configuration took 59 s. The idle bench, which simulates the routed
-sequencer's cells as transistors at 26 MHz for 18 us, is the longest run and
-sets the spec check's time. The model and comp commands are not in the table:
-their run folders hold no deck file to time them from. The run before it,
-with ../shared beside the clone, took 1568 s.
+The whole CI (.ci/run) took 1283 s from that clone: the build and the unit
+tests (67 s, of which about 60 s is the clean-clone `make table` test), then
+signoff/antsw.toml with its spec check in 631 s and its fault check in 297 s,
+and the macro's configuration (DRC 77 s, spec 98 s). The spec check is now
+bound by the total CPU time of its runs over the 8 cores rather than by one
+run; the chip and the three long idle runs take the most.
 
 ## Planted faults
 
@@ -319,8 +328,8 @@ from the last CI run.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/rx_gate_driver_slip.patch | RX gate driver wired to the RX bias line in the top assembly | rx_il, 23.9 to 25.3 dB at every corner |
-| tests/faults/rx_feedforward_tenth.patch | RX drain-gate feed-forward capacitor sized and drawn at a tenth of its value | stress_gate, 2.693 V at every corner |
+| tests/faults/rx_gate_driver_slip.patch | RX gate driver wired to the RX bias line in the top assembly | rx_il, 23.9 to 25.4 dB at every corner |
+| tests/faults/rx_feedforward_tenth.patch | RX drain-gate feed-forward capacitor sized and drawn at a tenth of its value | stress_gate, 2.696 to 2.698 V at every corner |
 | tests/faults/stack_gate_strap_short.patch | TX stack gate wires drawn short of their spine | LVS of tx_stack |
 | tests/faults/seq_short_dead_time.patch | dead-time count ending one cycle early (7 cycles for 8) | sequencer_bench, 857 failures |
 | tests/faults/seq_ready_early.patch | ready count ending one cycle early (126 cycles for 127) | sequencer_bench, 883 failures |
@@ -549,8 +558,9 @@ deep n-well, deep n-well to substrate) over the RF cycle at 0 V or more.
 The low bias (xschem/lowbias.sch) is a divider reference under an lvt PMOS
 diode, a PMOS-input error amplifier and an NMOS sink that takes the end nodes'
 charge at each mode change, Miller compensated, with 10 pF on the line to hold
-it at RF. The idle bench at tt gives 9.21 uA with it, of which about 2.9 uA is
-the low bias. Its loop is shown stable by the
+it at RF. The idle bench at tt gives 8.68 to 8.69 uA in isolate, RX and TX,
+of which about 3.0 uA is the low bias, and 6.21 uA in sleep with the clock
+running, where the low bias is off. Its loop is shown stable by the
 lowbias_loop bench (phase margin at rest in TX, isolate and RX) and its
 start-up by the lowbias_startup bench (a 10 us supply ramp), both on its
 extracted layout with the stacks and drivers as load.
