@@ -333,7 +333,8 @@ macro, and a row whose part is not built yet says so.
      - blocks CI off this image
      - .ci/run makes a virtual environment of the first python3 and installs
        pytest and numpy there.
-     - CI from a clean clone with /usr/bin first on PATH.
+     - CI from a clean clone with nothing beside it and Debian's Python 3.13
+       first on PATH.
    * - 38
      - The datasheet said that the drivers and the low bias stay schematic.
      - wrong document

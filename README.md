@@ -107,17 +107,24 @@ current and area, with plots.
 ## Set-up and use
 
 Required tools: ngspice 45 with d_cosim and ivlng, xschem, Magic, Netgen,
-KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock flow
-(OpenROAD-flow-scripts) under FLOW_HOME, Python 3 with numpy and pytest, and
+KLayout, Icarus Verilog 13 (version 12 stops on the model's source, and
+ngspice's d_cosim, built with 13, does not load its output), Yosys with
+read_slang, OpenROAD with the stock flow (OpenROAD-flow-scripts) under
+FLOW_HOME, Python 3 with numpy and pytest, and
 `signoff`, the project's sign-off command, with the SKY130 PDK under
 PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. Open items
 stand in signoff/pending and are printed by every check, so a run with open
 items ends in SIGNOFF OPEN.
 
 Build everything from source, run the unit tests and every sign-off
-configuration (the command CI runs, about half an hour on 8 cores):
+configuration (the command CI runs, about 21 minutes on 8 cores):
 
     make check
+
+.ci/run makes a virtual environment of the first python3 on PATH
+(build/ci-python) that sees that Python's own packages, installs pytest and
+numpy into it and puts it first on PATH, so CI also runs where the first
+python3 is a distribution's externally managed Python.
 
 Build what the main bench needs and run it, TX at 14 dBm at every corner,
 with its table (about a minute on 8 cores):
@@ -320,6 +327,12 @@ signoff/antsw.toml with its spec check in 631 s and its fault check in 297 s,
 and the macro's configuration (DRC 77 s, spec 98 s). The spec check is now
 bound by the total CPU time of its runs over the 8 cores rather than by one
 run; the chip and the three long idle runs take the most.
+
+A second clean-clone CI run, with nothing beside the clone and Debian's
+Python 3.13 first on PATH, gave identical figures and took 1459 s, with the
+spec check in 745 s. Its machine was busier, and the same runs took longer
+there: idle 455 to 502 s in isolate, RX and TX and 96 s in sleep, chip 376 to
+380 s. The idle runs are the nearest to the 600 s budget.
 
 ## Planted faults
 
