@@ -132,6 +132,11 @@ flow:
 convergence: netlists layout merged seq-cosim
 	$(PYTHON) benches/convergence.py --corner tt
 
+# The chip bench's wake burst with half the step, reltol 1e-4 and twice the length
+.PHONY: chip-convergence
+chip-convergence: netlists layout merged seq-cosim
+	$(PYTHON) benches/convergence.py --bench chip --corner tt --jobs 4
+
 # The idle current in TX with reltol 1e-4 and with gear integration
 idle-convergence: netlists layout merged seq-routed
 	$(PYTHON) benches/convergence.py --bench idle --corner tt --at mode=3

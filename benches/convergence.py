@@ -32,7 +32,7 @@ class VariantError(Exception):
 def replace(pattern, new, text):
     result, count = pattern.subn(new, text)
     if count != 1:
-        raise VariantError(f"benches/tx.sp: {pattern.pattern!r} found {count} times")
+        raise VariantError(f"the bench deck: {pattern.pattern!r} found {count} times")
     return result
 
 
@@ -48,6 +48,21 @@ def tight_reltol(deck):
 def late_window(deck):
     deck = replace(WINDOW, ".param window={212*period}", deck)
     return replace(TRAN, "tran 4p 240n 235.5n 4p", deck)
+
+
+WAKE_PACE = re.compile(r"^vpace_wake pace_wake 0 pulse\(0 1 \{wakeburst - 0\.1n\} 4p 4p 4p 16p 7240\)$", re.M)
+END_PACE = re.compile(r"^vpace_end pace_end 0 pulse\((.*\}) 2p 2p 2p 8p 570\)$", re.M)
+BURST = re.compile(r"^\.param burstperiods=108$", re.M)
+
+
+def wake_half_step(deck):
+    deck = replace(WAKE_PACE, "vpace_wake pace_wake 0 pulse(0 1 {wakeburst - 0.1n} 2p 2p 2p 8p 14480)", deck)
+    return replace(END_PACE, r"vpace_end pace_end 0 pulse(\1 1p 1p 1p 4p 1140)", deck)
+
+
+def wake_long_burst(deck):
+    deck = replace(BURST, ".param burstperiods=216", deck)
+    return replace(WAKE_PACE, "vpace_wake pace_wake 0 pulse(0 1 {wakeburst - 0.1n} 4p 4p 4p 16p 14480)", deck)
 
 
 def gear(deck):
@@ -66,6 +81,17 @@ BENCHES = {
         "figures": FIGURES,
         "post": POST,
         "record": "tx.txt",
+    },
+    "chip": {
+        "variants": [
+            ("chip", None, "bench: wake burst of 108 periods, 4 ps, 2 ps in its last 4, reltol 1e-3"),
+            ("chip_half", wake_half_step, "half step in the wake burst: 2 ps, 1 ps in its last 4"),
+            ("chip_reltol", tight_reltol, "reltol 1e-4"),
+            ("chip_long", wake_long_burst, "wake burst of 216 periods"),
+        ],
+        "figures": ["wake_junction_margin_v", "settle_us", "ready_margin_ns"],
+        "post": None,
+        "record": "chip.txt",
     },
     "idle": {
         "variants": [

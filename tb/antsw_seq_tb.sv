@@ -408,6 +408,27 @@ module antsw_seq_tb;
     else rst_n = 1'b1;
   endtask
 
+  // One of sleep and rst_n asserted, then the other, and the first released:
+  // the switch stays off until the second goes too.
+  task automatic both_off(input string name, input bit sleep_first, input logic tx, input logic rx,
+                          input mode_t to);
+    mode_t held;
+    case_name = name;
+    held = sleep_first ? Reset : Sleep;
+    assert_off(sleep_first);
+    assert_off(~sleep_first);
+    release_off(sleep_first);
+    #(Follow);
+    check_mode(held, $sformatf("%s released in %s", sleep_first ? "sleep" : "reset", held.name()));
+    expect_quiet(8, held);
+    tx_en = tx;
+    rx_en = rx;
+    release_off(~sleep_first);
+    check_latency($realtime, to);
+    expect_ready();
+    settle(to);
+  endtask
+
   // Off, then back into the mode that the pins ask for on release. The
   // release takes two falling edges, then the filter one gated edge for
   // isolate and two for a pin that the synchroniser has still to confirm.
@@ -580,32 +601,8 @@ module antsw_seq_tb;
     end
 
     // sleep and reset together, in either order
-    case_name = "reset during sleep";
-    assert_off(1'b1);
-    assert_off(1'b0);
-    release_off(1'b1);
-    #(Follow);
-    check_mode(Reset, "sleep released in reset");
-    expect_quiet(8, Reset);
-    tx_en = 1'b1;
-    rx_en = 1'b0;
-    release_off(1'b0);
-    check_latency($realtime, Transmit);
-    expect_ready();
-    settle(Transmit);
-    case_name = "sleep during reset";
-    assert_off(1'b0);
-    assert_off(1'b1);
-    release_off(1'b0);
-    #(Follow);
-    check_mode(Sleep, "reset released in sleep");
-    expect_quiet(8, Sleep);
-    tx_en = 1'b0;
-    rx_en = 1'b1;
-    release_off(1'b1);
-    check_latency($realtime, Receive);
-    expect_ready();
-    settle(Receive);
+    both_off("reset during sleep", 1'b1, 1, 0, Transmit);
+    both_off("sleep during reset", 1'b0, 0, 1, Receive);
 
     // sleep again during the wake's filter and its first cycles
     for (int delay = 0; delay < 16; delay++) begin

@@ -136,6 +136,7 @@ Longer runs, recorded and kept out of CI:
 | Target | Run | Record |
 |---|---|---|
 | make convergence | tx at tt with half the step, reltol 1e-4 and a later window | doc/failures.md |
+| make chip-convergence | the chip bench at tt with half the step and twice the length of the wake burst, and with reltol 1e-4 | Convergence below |
 | make idle-convergence | the idle bench in TX at tt with reltol 1e-4 and with gear integration | Convergence below |
 | make power-sweep | tx over available power at tt and slow | doc/power_sweep.md |
 | make load-pull | the model at VSWR 3, 5 and 10, every 15 degrees, tt and slow | doc/load_pull.md |
@@ -280,6 +281,19 @@ by 0.21 and 0.53 dB, but the junction margin there rose by 21 mV at tt and
 kit's pw2dn card, whose series resistance ngspice scales to about 1 pOhm. The
 top assembly therefore uses the kit's noresistor variant of that card, with
 the corner's capacitance parameters.
+
+`make chip-convergence` reruns the chip bench at tt with half the step in
+the PA's burst after the wake into TX, with a tenfold tighter reltol, and with
+a burst twice as long. The burst's junction figure moved by at most 1.4 mV,
+within the 5 mV that the junction figures are held to, and settle and ready
+did not move:
+
+| Run | wake_junction_margin_v | settle_us | ready_margin_ns | CPU s |
+|---|---|---|---|---|
+| bench: burst of 108 periods, 4 ps, 2 ps in its last 4, reltol 1e-3 | 0.1508 | 3.7888 | 1220.6 | 419 |
+| half step in the burst: 2 ps, 1 ps in its last 4 | 0.1522 (+0.0014) | 3.7888 | 1220.6 | 560 |
+| reltol 1e-4 | 0.1522 (+0.0013) | 3.7888 | 1220.5 | 448 |
+| burst of 216 periods | 0.1502 (-0.0006) | 3.7888 | 1220.6 | 559 |
 
 `make idle-convergence` reruns the idle bench in TX at tt with a tenfold
 tighter reltol and with gear integration, each with its window found afresh:
