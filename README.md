@@ -320,33 +320,32 @@ when it had a core to itself. Every run stays under the 600 s budget.
 
 | Bench | One run (s) | Runs in CI |
 |---|---|---|
-| tx | 35 to 37 | 3 |
+| tx | 39 to 42 | 3 |
 | rx | about 1 | 3, and 3 more for the RX driver fault |
 | match | 1 to 2 | 3 |
-| stress (four phases) | 125 to 146 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
-| chip (94 us, every mode change and wake) | 336 to 345 | 3 |
-| idle, sleep with the clock running | 58 | 1 |
-| idle, isolate, RX and TX (each through its ready count) | 388 to 390 | 1 each |
-| shutdown | 60 to 68 | 3 |
-| model | 89 to 91 | 3 |
-| comp | 54 to 60 | 3 |
-| seq (both logic benches) | 81 | 1, and 2 more for the sequencer faults |
-| flow | 88 | 1 |
+| stress (four phases) | 137 to 150 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
+| chip (94 us, every mode change and wake) | 351 to 365 | 3 |
+| idle, sleep with the clock running | 74 | 1 |
+| idle, isolate, RX and TX (each through its ready count) | 405 to 435 | 1 each |
+| shutdown | 69 to 81 | 3 |
+| model | 88 to 90 | 3 |
+| comp | 59 to 62 | 3 |
+| seq (both logic benches) | 92 | 1, and 2 more for the sequencer faults |
+| flow | 102 | 1 |
 | lowbias_loop, lowbias_startup | 1 to 6 | 3 each |
 | stack_ron (each stack) | about 1 | 3 each |
 
-The whole CI (.ci/run) took 1283 s from that clone: the build and the unit
-tests (67 s, of which about 60 s is the clean-clone `make table` test), then
-signoff/antsw.toml with its spec check in 631 s and its fault check in 297 s,
-and the macro's configuration (DRC 77 s, spec 98 s). The spec check is now
-bound by the total CPU time of its runs over the 8 cores rather than by one
-run; the chip and the three long idle runs take the most.
+The whole CI (.ci/run) took 1379 s from that clone: the build and the unit
+tests (74 s, of which about 60 s is the clean-clone `make table` test), then
+signoff/antsw.toml with its spec check in 664 s and its fault check in 313 s,
+and the macro's configuration (DRC 81 s, spec 105 s). The spec check is bound
+by the total CPU time of its runs over the 8 cores rather than by one run;
+the chip and the three long idle runs take the most.
 
-A second clean-clone CI run, with nothing beside the clone and Debian's
-Python 3.13 first on PATH, gave identical figures and took 1459 s, with the
-spec check in 745 s. Its machine was busier, and the same runs took longer
-there: idle 455 to 502 s in isolate, RX and TX and 96 s in sleep, chip 376 to
-380 s. The idle runs are the nearest to the 600 s budget.
+An earlier clean-clone CI run of the same design, with nothing beside the
+clone and Debian's Python 3.13 first on PATH, gave identical figures and took
+1459 s on a busier machine, where the idle runs in isolate, RX and TX took
+455 to 502 s. The idle runs are the nearest to the 600 s budget.
 
 ## Planted faults
 
