@@ -82,6 +82,18 @@ BENCHES = {
         "post": POST,
         "record": "tx.txt",
     },
+    "stress10": {
+        "variants": [
+            ("stress10", None, "bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-3"),
+            ("stress10_half", half_step, "half step: 2 ps, 1 ps in the window"),
+            ("stress10_reltol", tight_reltol, "reltol 1e-4"),
+            ("stress10_late", late_window, "late window: 236 to 240 ns"),
+        ],
+        "figures": ["vds_v", "vgate_v", "junction_margin_v", "pout_dbm", "harmonic_dbm"],
+        "post": ("python3 benches/rfmeasure.py stress10.txt --f0 900e6 --avail-dbm 15.4 "
+                 "--out vr --current 'i(vload)'"),
+        "record": "stress10.txt",
+    },
     "chip": {
         "variants": [
             ("chip", None, "bench: wake burst of 108 periods, 4 ps, 2 ps in its last 4, reltol 1e-3"),
@@ -133,8 +145,8 @@ def start(name, config, corner, bench, at):
     log = open(ROOT / FOLDER / f"{name}.log", "w")
     command = ["signoff", "sim", config_arg, name, "--corner", corner,
                "--out", str(FOLDER / "runs" / name)]
-    if at:
-        command += ["--at", at]
+    for setting in at or []:
+        command += ["--at", setting]
     process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     return process, log
 
@@ -174,7 +186,8 @@ def main(argv=None):
         description="Rerun a bench with other steps, tolerances, windows or integration.")
     parser.add_argument("--bench", choices=sorted(BENCHES), default="tx")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--at", help="a parameter of the runs, as signoff sim takes it (mode=3)")
+    parser.add_argument("--at", action="append",
+                        help="a parameter of the runs, as signoff sim takes it (mode=3); may repeat")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
     bench = BENCHES[args.bench]
@@ -212,7 +225,7 @@ def main(argv=None):
 
     text = "\n".join(table)
     print(text)
-    where = args.corner + (f", {args.at}" if args.at else "")
+    where = ", ".join([args.corner] + (args.at or []))
     print(f"\n{where}, wall {wall:.0f} s; each shift is against the bench's own figure")
     (ROOT / FOLDER / f"{args.bench}_table.md").write_text(text + "\n")
     return 1 if failed else 0

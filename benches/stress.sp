@@ -27,9 +27,11 @@ vshg sh_gate 0 {vdd}
 vshb sh_bias 0 0
 
 * PORTS
+* vload senses the load current for the harmonics delivered into the load
 vs src 0 dc 0 sin(0 {vpeak} 900meg)
 rs src tx 50
-rload ant load_l {rload}
+vload ant load_r 0
+rload load_r load_l {rload}
 lload load_l load_c {lload}
 cload load_c 0 {cload}
 xmatch ant 0 match_inductor
@@ -43,7 +45,8 @@ xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 vpace pace 0 pulse(0 1 {window - 20p} 2p 2p 2p 8p 600)
 rpace pace 0 1k
 
-.save v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.xtx.g1) v(xdut.xtx.g2) v(xdut.xtx.g3) v(xdut.tx_b1) v(xdut.tx_b2) v(xdut.tx_b3) v(xdut.tx_dnw)
+.save v(load_r) v(load_l) i(vload)
++ v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.xtx.g1) v(xdut.xtx.g2) v(xdut.xtx.g3) v(xdut.tx_b1) v(xdut.tx_b2) v(xdut.tx_b3) v(xdut.tx_dnw)
 + v(xdut.xrx.n1) v(xdut.xrx.n2) v(xdut.xrx.n3) v(xdut.xrx.n4) v(xdut.xrx.g1) v(xdut.xrx.g2) v(xdut.xrx.g3) v(xdut.rx_b1) v(xdut.rx_b2) v(xdut.rx_b3) v(xdut.rx_dnw)
 + v(xdut.xsh.n1) v(xdut.xsh.n2) v(xdut.xsh.n3) v(xdut.xsh.n4) v(xdut.xsh.g1) v(xdut.xsh.g2) v(xdut.xsh.g3) v(xdut.sh_b1) v(xdut.sh_b2) v(xdut.sh_b3) v(xdut.sh_dnw)
 
@@ -143,6 +146,12 @@ foreach phase 0 90 180 270
       end
     end
   end
+  * RECORD FOR THE HARMONICS DELIVERED
+  * The load resistor's voltage is in phase with its current (see rfmeasure.py)
+  let vr = v(load_r) - v(load_l)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata stress_{$phase}.txt vr i(vload)
   destroy all
 end
 

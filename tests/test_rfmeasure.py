@@ -22,10 +22,10 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # SIGNAL HELPERS
 
-def jittered_time(periods, seed=7):
+def jittered_time(periods, seed=7, points=100):
     rng = np.random.default_rng(seed)
-    nominal = PERIOD / 100
-    steps = nominal * rng.uniform(0.3, 1.0, size=int(periods * 100 / 0.3) + 10)
+    nominal = PERIOD / points
+    steps = nominal * rng.uniform(0.3, 1.0, size=int(periods * points / 0.3) + 10)
     time = np.concatenate([[0.0], np.cumsum(steps)])
     return time[time <= periods * PERIOD]
 
@@ -71,8 +71,12 @@ def test_known_tone(tmp_path):
     figures = dict(rfmeasure.measure(str(path), F0, AVAIL_DBM,
                                      out="v(ant)", iso="v(rx)"))
 
-    assert list(figures) == ["il_db", "pout_dbm", "hd3_dbc", "iso_db"]
+    assert list(figures) == ["il_db", "pout_dbm", "hd3_dbc", "hd2_dbm", "hd3_dbm",
+                             "harmonic_dbm", "iso_db"]
     assert figures["pout_dbm"] == pytest.approx(dbm(1.5), abs=0.05)
+    assert figures["hd2_dbm"] == pytest.approx(dbm(1.5) - 30.0, abs=0.05)
+    assert figures["hd3_dbm"] == pytest.approx(dbm(1.5) - 45.0, abs=0.05)
+    assert figures["harmonic_dbm"] == figures["hd2_dbm"]
     assert figures["il_db"] == pytest.approx(AVAIL_DBM - dbm(1.5), abs=0.05)
     assert figures["hd3_dbc"] == pytest.approx(-45.0, abs=0.05)
     assert figures["iso_db"] == pytest.approx(AVAIL_DBM - dbm(0.05), abs=0.05)
@@ -93,6 +97,74 @@ def test_load_and_periods(tmp_path):
                                      loss_only=True))
     assert list(figures) == ["tx_il_db"]
     assert figures["tx_il_db"] == pytest.approx(AVAIL_DBM - dbm(1.5, 25.0), abs=0.05)
+
+
+def reactive_load_record(path, amplitude, resistance, inductance, harmonics=()):
+    """ANT voltage across a series R and L carrying a current with harmonics.
+
+    The record has about 600 points a period, as the stress benches' 2 ps
+    steps give: a reactance many times the resistance makes the real part of
+    V I* sensitive to the resampling of coarser records.
+    """
+    time = jittered_time(8, points=400)
+    omega = 2 * np.pi * F0
+    current = np.zeros_like(time)
+    voltage = np.zeros_like(time)
+    for order, dbc, phase in [(1, 0.0, 0.4)] + list(harmonics):
+        peak = amplitude * 10 ** (dbc / 20)
+        angle = order * omega * time + phase
+        current += peak * np.sin(angle)
+        voltage += peak * (resistance * np.sin(angle)
+                           + order * omega * inductance * np.cos(angle))
+    return write_record(path, time, {"v(ant)": voltage, "i(vload)": current})
+
+
+def test_reactive_load_counts_its_resistance_alone(tmp_path):
+    """Into 5 Ohm plus 40 Ohm of reactance, the delivered power is I^2 R / 2."""
+    path = reactive_load_record(tmp_path / "load.txt", 0.2, 5.0, 40.0 / (2 * np.pi * F0),
+                                [(2, -40, 1.0), (3, -50, 2.0)])
+    figures = dict(rfmeasure.measure(str(path), F0, AVAIL_DBM, out="v(ant)",
+                                     current="i(vload)"))
+    watts = 0.2 ** 2 * 5.0 / 2
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(watts / 1e-3), abs=0.05)
+    assert figures["hd2_dbm"] == pytest.approx(figures["pout_dbm"] - 40.0, abs=0.05)
+    assert figures["hd3_dbm"] == pytest.approx(figures["pout_dbm"] - 50.0, abs=0.05)
+    # the voltage alone, read as 50 Ohm, would be far off
+    plain = dict(rfmeasure.measure(str(path), F0, AVAIL_DBM, out="v(ant)"))
+    assert abs(plain["pout_dbm"] - figures["pout_dbm"]) > 3.0
+
+
+def test_current_flowing_out_fails(tmp_path):
+    path = reactive_load_record(tmp_path / "load.txt", 0.2, 5.0, 1e-9)
+    text = path.read_text().replace("i(vload)", "i(vsrc)  ")
+    names, data = rfmeasure.load_record(str(path))
+    lines = [text.splitlines()[0]]
+    for row in data:
+        row = row.copy()
+        row[2] = -row[2]
+        lines.append(" " + "  ".join(f"{value:.8e}" for value in row) + " ")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(rfmeasure.MeasureError, match="delivered power"):
+        rfmeasure.measure(str(path), F0, AVAIL_DBM, out="v(ant)", current="i(vsrc)")
+
+
+def test_several_records_give_the_worst_harmonic(tmp_path):
+    first = reactive_load_record(tmp_path / "stress_0.txt", 0.2, 5.0, 1e-9,
+                                 [(2, -40, 1.0), (3, -60, 0.3)])
+    second = reactive_load_record(tmp_path / "stress_90.txt", 0.2, 5.0, 1e-9,
+                                  [(2, -60, 0.2), (3, -35, 1.0)])
+    figures = dict(rfmeasure.measure_records([str(first), str(second)], F0, AVAIL_DBM,
+                                             out="v(ant)", current="i(vload)"))
+    assert figures["harmonic_dbm"] == figures["stress_90_hd3_dbm"]
+    assert figures["stress_0_harmonic_dbm"] == figures["stress_0_hd2_dbm"]
+    assert figures["harmonic_dbm"] > figures["stress_0_harmonic_dbm"]
+    assert list(figures)[-1] == "harmonic_dbm"
+
+
+def test_several_records_need_their_own_names(tmp_path):
+    path = reactive_load_record(tmp_path / "a.txt", 0.2, 5.0, 1e-9)
+    with pytest.raises(rfmeasure.MeasureError, match="share"):
+        rfmeasure.measure_records([str(path), str(path)], F0, AVAIL_DBM, out="v(ant)")
 
 
 def test_window_inside_record(tmp_path):
@@ -134,7 +206,8 @@ def test_cli_prints_figures(tmp_path):
     lines = result.stdout.splitlines()
     assert all(FIGURE.match(line) for line in lines)
     figures = {FIGURE.match(line)[1]: float(FIGURE.match(line)[2]) for line in lines}
-    assert list(figures) == ["tx_il_db", "tx_pout_dbm", "tx_hd3_dbc", "tx_iso_db"]
+    assert list(figures) == ["tx_il_db", "tx_pout_dbm", "tx_hd3_dbc", "tx_hd2_dbm",
+                             "tx_hd3_dbm", "tx_harmonic_dbm", "tx_iso_db"]
     assert figures["tx_hd3_dbc"] == pytest.approx(-45.0, abs=0.05)
 
 

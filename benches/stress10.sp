@@ -1,0 +1,161 @@
+* stress10: TX mode at full drive into VSWR 10, one load phase a run
+
+.include spice/antsw.spice
+.include spice/match.spice
+.param pavail=15.4
+.param vpeak={sqrt(8*50*1e-3*pow(10, pavail/10))}
+
+* LOAD
+* The rows run the eight phases 0 to 315 degrees side by side (phase comes
+* from the row). Gamma 0.818 (VSWR 10) at the phase, referred to 50 Ohm, is a
+* series R and L (positive reactance) or R and C (negative). The series part
+* that a phase does not use is set to a negligible value.
+.param gamma={9/11}
+.param pi_=3.14159265358979
+.param theta={phase*pi_/180}
+.param den={1 - 2*gamma*cos(theta) + gamma*gamma}
+.param rload={50*(1 - gamma*gamma)/den}
+.param xload={50*2*gamma*sin(theta)/den}
+.param w0={2*pi_*900meg}
+.param lload={xload > 1e-3 ? xload/w0 : 1p}
+.param cload={xload < -1e-3 ? -1/(w0*xload) : 1u}
+
+* STEADY STATE
+* As the VSWR 3 stress bench: gates and bodies return through 10 kOhm and the
+* stack ends through 20 kOhm, so each phase measures the last four periods of
+* 108 (116 to 120 ns).
+.param period={1/900meg}
+.param window={104*period}
+
+* SUPPLY AND MODE
+vdd vdd 0 {vdd}
+vtxg tx_gate 0 {vdd}
+vtxb tx_bias 0 0
+vrxg rx_gate 0 0
+vrxb rx_bias 0 {vdd}
+vshg sh_gate 0 {vdd}
+vshb sh_bias 0 0
+
+* PORTS
+* vload senses the load current, so that the delivered power is the real part
+* of the ANT voltage times that current, harmonic by harmonic
+vs src 0 dc 0 sin(0 {vpeak} 900meg)
+rs src tx 50
+vload ant load_r 0
+rload load_r load_l {rload}
+lload load_l load_c {lload}
+cload load_c 0 {cload}
+xmatch ant 0 match_inductor
+rrx rx 0 50
+
+xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
+
+* Breakpoints every 2 ps over the measured periods, while the settling part
+* runs at the 4 ps limit of the tran line. Coarser settling steps drift the
+* bodies by a numerical DC current.
+vpace pace 0 pulse(0 1 {window - 20p} 2p 2p 2p 8p 600)
+rpace pace 0 1k
+
+.save v(ant) v(load_r) v(load_l) i(vload)
++ v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.xtx.g1) v(xdut.xtx.g2) v(xdut.xtx.g3) v(xdut.tx_b1) v(xdut.tx_b2) v(xdut.tx_b3) v(xdut.tx_dnw)
++ v(xdut.xrx.n1) v(xdut.xrx.n2) v(xdut.xrx.n3) v(xdut.xrx.n4) v(xdut.xrx.g1) v(xdut.xrx.g2) v(xdut.xrx.g3) v(xdut.rx_b1) v(xdut.rx_b2) v(xdut.rx_b3) v(xdut.rx_dnw)
++ v(xdut.xsh.n1) v(xdut.xsh.n2) v(xdut.xsh.n3) v(xdut.xsh.n4) v(xdut.xsh.g1) v(xdut.xsh.g2) v(xdut.xsh.g3) v(xdut.sh_b1) v(xdut.sh_b2) v(xdut.sh_b3) v(xdut.sh_dnw)
+
+.control
+* the record starts just before the measured window
+tran 4p 120n 115.5n 4p
+
+* DEVICE VOLTAGES
+* Drain to source of each device, and its gate to either terminal. The worst
+* device of each kind is named as STACK.PAIR (pair 1 to 3 are M1 to M3
+* drain-source, 4 to 9 the gates g1-n1, g1-n2, g2-n2, g2-n3, g3-n3, g3-n4).
+let vds = 0
+let vgate = 0
+set drains = ( n1 n2 n3 g1 g1 g2 g2 g3 g3 )
+set sources = ( n2 n3 n4 n1 n2 n2 n3 n3 n4 )
+foreach stack tx rx sh
+  let n1 = v(xdut.x{$stack}.n1)
+  let n2 = v(xdut.x{$stack}.n2)
+  let n3 = v(xdut.x{$stack}.n3)
+  let n4 = v(xdut.x{$stack}.n4)
+  let g1 = v(xdut.x{$stack}.g1)
+  let g2 = v(xdut.x{$stack}.g2)
+  let g3 = v(xdut.x{$stack}.g3)
+  foreach pair 1 2 3 4 5 6 7 8 9
+    let peak = vecmax(abs($drains[$pair] - $sources[$pair]))
+    if $pair le 3
+      if peak gt vds
+        let vds = peak
+        set vds_at = "{$stack}.{$pair}"
+      end
+    else
+      if peak gt vgate
+        let vgate = peak
+        set vgate_at = "{$stack}.{$pair}"
+      end
+    end
+  end
+end
+
+* MODE
+* TX series and RX shunt conduct, RX series is off
+let on_tx = 1
+let on_rx = 0
+let on_sh = 1
+
+* JUNCTIONS
+* Every drain and source to its p-well, each p-well to the deep n-well and the
+* deep n-well to substrate, as reverse bias. The off stack gives its least
+* reverse bias, the on stacks their largest forward voltage, and all of them
+* together the least reverse bias of any junction, named as STACK.JUNCTION
+* (1 to 6 drain and source to p-well, 7 to 9 p-well to deep n-well, 10 deep
+* n-well to substrate).
+let junction_margin = 100
+let off_margin = 100
+let on_forward = -100
+set cathodes = ( n1 n2 n2 n3 n3 n4 dnw dnw dnw dnw )
+set anodes = ( b1 b1 b2 b2 b3 b3 b1 b2 b3 substrate )
+foreach stack tx rx sh
+  let n1 = v(xdut.x{$stack}.n1)
+  let n2 = v(xdut.x{$stack}.n2)
+  let n3 = v(xdut.x{$stack}.n3)
+  let n4 = v(xdut.x{$stack}.n4)
+  let b1 = v(xdut.{$stack}_b1)
+  let b2 = v(xdut.{$stack}_b2)
+  let b3 = v(xdut.{$stack}_b3)
+  let dnw = v(xdut.{$stack}_dnw)
+  let substrate = 0 * dnw
+  let on = on_{$stack}
+  foreach junction 1 2 3 4 5 6 7 8 9 10
+    let least = vecmin($cathodes[$junction] - $anodes[$junction])
+    if least lt junction_margin
+      let junction_margin = least
+      set junction_at = "{$stack}.{$junction}"
+    end
+    if on gt 0
+      if -least gt on_forward
+        let on_forward = -least
+      end
+    else
+      if least lt off_margin
+        let off_margin = least
+      end
+    end
+  end
+end
+
+echo "worst: drain-source at $vds_at, gate at $vgate_at, junction at $junction_at"
+echo "vds_v = $&vds"
+echo "vgate_v = $&vgate"
+echo "junction_margin_v = $&junction_margin"
+echo "off_margin_v = $&off_margin"
+echo "on_forward_v = $&on_forward"
+
+* RECORD FOR THE DELIVERED POWER
+* The load resistor's voltage is in phase with its current (see rfmeasure.py)
+let vr = v(load_r) - v(load_l)
+set wr_singlescale
+set wr_vecnames
+wrdata stress10.txt vr i(vload)
+.endc
+.end
