@@ -4,9 +4,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # fingers: fingers of each of the four rows of one device
 # pitch: vertical pitch of the three devices
 # extra: bootstrap (TX body capacitors), feedforward (RX) or none
+# sides: sides of the extra capacitors in um (bootstrap: one; feedforward:
+#   n1-n2, n2-n3, n1-g1, n2-g2, n4-g3)
 # wellcap: side of the deep n-well capacitor to vss in um, 0 for none
 # wellres: length of the deep n-well resistor to vdd in um
-proc draw_stack {name fingers pitch extra wellcap wellres} {
+proc draw_stack {name fingers pitch extra sides wellcap wellres} {
     load $name
     select top cell
     erase *
@@ -237,7 +239,7 @@ proc draw_stack {name fingers pitch extra wellcap wellres} {
     for {set j 1} {$j <= 4} {incr j} {
         set x1 $barx1
         if {$extra eq "feedforward" && $j == 1} {set x1 [expr {$xright + 10.0}]}
-        if {$extra eq "feedforward" && $j == 4} {set x1 $xbus1}
+        if {$extra eq "feedforward" && $j == 4} {set x1 [expr {$xright + 8.0}]}
         if {$extra eq "bootstrap" && $j == 1} {set x1 [expr {$xright + 41.0}]}
         rect m3 [expr {$xconn - 0.6}] [lindex $bar($j) 0] $x1 [lindex $bar($j) 1]
         portlabel n$j metal3 [expr {$xconn - 0.6}] [lindex $bar($j) 0] [expr {$xconn + 0.6}] [lindex $bar($j) 1]
@@ -249,17 +251,18 @@ proc draw_stack {name fingers pitch extra wellcap wellres} {
     set bottom_extra [lindex $bar(4) 0]
     if {$extra eq "bootstrap"} {
         # body k to n_k in the near column and to n_k+1 in the far column
-        set boot [mim_unit ${name}_cboot 38.7 38.7]
+        set side [lindex $sides 0]
+        set boot [mim_unit ${name}_cboot $side $side]
         set xa [expr {$xright + 20.0}]
         set xb [expr {$xright + 62.0}]
         for {set k 1} {$k <= 3} {incr k} {
             set y0 $base($k)
             set ya [expr {$y0 + 24 + 10.25}]
             set yb [expr {$y0 - 9.75}]
-            mim_place $boot 38.7 38.7 $xa $ya 0
-            mim_place $boot 38.7 38.7 $xb $yb 0
-            set top_extra [expr {max($top_extra, $ya + 19.55)}]
-            set bottom_extra [expr {min($bottom_extra, $yb - 19.55)}]
+            mim_place $boot $side $side $xa $ya 0
+            mim_place $boot $side $side $xb $yb 0
+            set top_extra [expr {max($top_extra, $ya + $side / 2.0 + 0.2)}]
+            set bottom_extra [expr {min($bottom_extra, $yb - $side / 2.0 - 0.2)}]
 
             # body wire (m4) between the two capacitors
             set yw0 [expr {$y0 + 11.4}]
@@ -274,18 +277,35 @@ proc draw_stack {name fingers pitch extra wellcap wellres} {
         }
     }
     if {$extra eq "feedforward"} {
-        # n1-n2 at the n2 bar, n1-g1 beside device 1, both under the n1 spine; n2-n3 at the n3 bar
+        # n1-n2 at the n2 bar, n1-g1 beside device 1, both under the n1 spine;
+        # n2-n3 at the n3 bar and n2-g2 beside device 2, under the n2 spine;
+        # n4-g3 beside device 3 on an n4 spine from the n4 bar
+        lassign $sides s12 s23 s1g s2g s3g
         set xa [expr {$xright + 5.0}]
         set xb [expr {$xright + 19.0}]
-        set c12 [mim_unit ${name}_cff12 7.06 7.06]
-        set c23 [mim_unit ${name}_cff23 5.47 5.47]
-        set c1g [mim_unit ${name}_cff1g 8.93 8.93]
+        set c12 [mim_unit ${name}_cff12 $s12 $s12]
+        set c23 [mim_unit ${name}_cff23 $s23 $s23]
+        set c1g [mim_unit ${name}_cff1g $s1g $s1g]
+        set c2g [mim_unit ${name}_cff2g $s2g $s2g]
+        set c3g [mim_unit ${name}_cff3g $s3g $s3g]
         set y12 [expr {([lindex $bar(2) 0] + [lindex $bar(2) 1]) / 2.0}]
         set y23 [expr {([lindex $bar(3) 0] + [lindex $bar(3) 1]) / 2.0}]
-        set y1g [expr {$base(1) + 12.0}]
-        mim_place $c12 7.06 7.06 $xa $y12 0
-        mim_place $c1g 8.93 8.93 $xa $y1g 0
-        mim_place $c23 5.47 5.47 $xb $y23 0
+        mim_place $c12 $s12 $s12 $xa $y12 0
+        mim_place $c23 $s23 $s23 $xb $y23 0
+        set gatecaps [list 1 $c1g $s1g $xa 2 $c2g $s2g $xb 3 $c3g $s3g $xa]
+        foreach {k cell side x} $gatecaps {
+            set y [expr {$base($k) + 12.0}]
+            mim_place $cell $side $side $x $y 0
+
+            # gate spine to the bottom plate
+            set yg0 [expr {$y - 0.6}]
+            set yg1 [expr {$y + 0.6}]
+            rect m1 [expr {$xs1 + 0.5}] $yg0 [expr {$xs1 + 1.2}] $yg1
+            rect via1 [expr {$xs1 + 0.6}] [expr {$yg0 + 0.1}] [expr {$xs1 + 1.0}] [expr {$yg1 - 0.1}]
+            rect m2 [expr {$xs1 + 0.5}] $yg0 [expr {$xs1 + 2.2}] $yg1
+            rect via2 [expr {$xs1 + 1.7}] [expr {$yg0 + 0.1}] [expr {$xs1 + 2.1}] [expr {$yg1 - 0.1}]
+            rect m3 [expr {$xs1 + 1.6}] $yg0 [expr {$x - $side / 2.0 + 0.5}] $yg1
+        }
 
         # n1 spine
         set ybar1 [lindex $bar(1) 0]
@@ -297,14 +317,10 @@ proc draw_stack {name fingers pitch extra wellcap wellres} {
         rect via3 [expr {$xb - 2.0}] [expr {$ybar2 + 0.4}] [expr {$xb + 2.0}] [expr {$ybar2 + 2.4}]
         rect m4 [expr {$xb - 2.2}] [expr {$y23}] [expr {$xb + 2.2}] [expr {$ybar2 + 2.6}]
 
-        # g1 to the bottom plate of n1-g1
-        set yg0 [expr {$y1g - 0.6}]
-        set yg1 [expr {$y1g + 0.6}]
-        rect m1 [expr {$xs1 + 0.5}] $yg0 [expr {$xs1 + 1.2}] $yg1
-        rect via1 [expr {$xs1 + 0.6}] [expr {$yg0 + 0.1}] [expr {$xs1 + 1.0}] [expr {$yg1 - 0.1}]
-        rect m2 [expr {$xs1 + 0.5}] $yg0 [expr {$xs1 + 2.2}] $yg1
-        rect via2 [expr {$xs1 + 1.7}] [expr {$yg0 + 0.1}] [expr {$xs1 + 2.1}] [expr {$yg1 - 0.1}]
-        rect m3 [expr {$xs1 + 1.6}] $yg0 [expr {$xa - 4.0}] $yg1
+        # n4 spine
+        set ybar4 [lindex $bar(4) 1]
+        rect via3 [expr {$xa - 1.0}] [expr {$ybar4 - 3.6}] [expr {$xa + 1.0}] [expr {$ybar4 - 0.4}]
+        rect m4 [expr {$xa - 1.2}] [expr {$ybar4 - 3.8}] [expr {$xa + 1.2}] [expr {$base(3) + 12.0}]
     }
 
     # BLOCKING CAPACITORS
@@ -357,13 +373,13 @@ proc draw_stack {name fingers pitch extra wellcap wellres} {
 # The TX well resistor is 10 kOhm, so that the well's mean returns to VDD
 # within the RF settling under the bodies' full swing; the others are 40 kOhm.
 set stacks {
-    tx_stack 46 44.0 bootstrap 15 9.08
-    rx_stack 23 36.2 feedforward 0 39.24
-    shunt_stack 15 36.2 none 0 39.24
+    tx_stack 46 44.0 bootstrap {38.7} 15 9.08
+    rx_stack 23 36.2 feedforward {8 4 10.5 5 3} 0 39.24
+    shunt_stack 15 36.2 none {} 0 39.24
 }
-foreach {cell fingers pitch extra wellcap wellres} $stacks {
+foreach {cell fingers pitch extra sides wellcap wellres} $stacks {
     if {[info exists env(STACK)] && $env(STACK) ne $cell} continue
-    draw_stack $cell $fingers $pitch $extra $wellcap $wellres
+    draw_stack $cell $fingers $pitch $extra $sides $wellcap $wellres
     gds write $cell.gds
 }
 quit -noprompt

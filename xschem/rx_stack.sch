@@ -106,18 +106,27 @@ C {lab_pin.sym} -300 350 0 0 {name=l48 sig_type=std_logic lab=dnw}
 C {lab_pin.sym} -320 320 0 0 {name=l49 sig_type=std_logic lab=vss}
 
 T {FEED-FORWARD CAPACITORS} 300 140 0 0 0.3 0.3 {}
-T {In TX mode this off stack takes the whole ANT swing (2.8 V peak at VSWR 3), and its
-resistors to AC ground pull the ANT-side gate off its midpoint. Sized in the stress bench:
-drain-source across M1 and M2, drain-gate on M1, so no device sees over 1.0 V} 300 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=C3 model=cap_mim_m3_1 W=7.06 L=7.06 MF=1 spiceprefix=X}
+T {In TX mode this off stack takes the whole ANT swing (3.4 V peak at VSWR 10), and its
+resistors and bodies pull every gate toward AC ground. Sized in the VSWR 10 stress bench at
+fast: drain-source across M1 and M2 to share the swing, and one capacitor from each gate
+to its drain or source to hold the gate near its device's midpoint (at most 2.56 V).} 300 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 290 0 0 {name=l58 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 400 350 0 0 {name=l59 sig_type=std_logic lab=n2}
-T {100 fF} 420 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 320 0 0 {name=C4 model=cap_mim_m3_1 W=5.47 L=5.47 MF=1 spiceprefix=X}
+T {128 fF} 420 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 320 0 0 {name=C4 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 290 0 0 {name=l60 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 500 350 0 0 {name=l61 sig_type=std_logic lab=n3}
-T {60 fF} 520 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 320 0 0 {name=C5 model=cap_mim_m3_1 W=8.93 L=8.93 MF=1 spiceprefix=X}
+T {32 fF} 520 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 320 0 0 {name=C5 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 290 0 0 {name=l62 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 600 350 0 0 {name=l63 sig_type=std_logic lab=g1}
-T {160 fF} 620 330 0 0 0.2 0.2 {}
+T {220 fF} 620 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 320 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 290 0 0 {name=l64 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 700 350 0 0 {name=l65 sig_type=std_logic lab=g2}
+T {50 fF} 720 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 320 0 0 {name=C7 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 290 0 0 {name=l66 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 800 350 0 0 {name=l67 sig_type=std_logic lab=g3}
+T {18 fF} 820 330 0 0 0.2 0.2 {}
