@@ -142,8 +142,9 @@ idle-convergence: netlists layout merged seq-routed
 	$(PYTHON) benches/convergence.py --bench idle --corner tt --at mode=3
 
 # MODEL
-# Load-pull on the model at tt and slow, recorded in doc/load_pull.md. The
-# sequencer bench's model takes its parameters from the tt model bench run.
+# Load-pull on the model at tt and slow, with stress10 beside it at VSWR 10,
+# recorded in doc/load_pull.md. The sequencer bench's model takes its
+# parameters from the tt model bench run.
 .PHONY: load-pull model-params
 load-pull: netlists layout merged
 	$(PYTHON) benches/load_pull.py --corners tt slow

@@ -139,7 +139,7 @@ Longer runs, recorded and kept out of CI:
 | make chip-convergence | the chip bench at tt with half the step and twice the length of the wake burst, and with reltol 1e-4 | Convergence below |
 | make idle-convergence | the idle bench in TX at tt with reltol 1e-4 and with gear integration | Convergence below |
 | make power-sweep | tx over available power at tt and slow | doc/power_sweep.md |
-| make load-pull | the model at VSWR 3, 5 and 10, every 15 degrees, tt and slow | doc/load_pull.md |
+| make load-pull | the model at VSWR 3, 5 and 10, every 15 degrees, and stress10 beside it at VSWR 10 every 45 degrees, tt and slow | doc/load_pull.md |
 | make model-params | the model bench at tt, for the sequencer's model bench | rtl/antsw_model_tt.svh |
 | make flow | the stock flow of the sequencer | build/flow |
 | make strap-caps | Magic's flat extraction of the macro against its stacks' | the strap capacitors in spice/antsw.spice |
@@ -186,8 +186,10 @@ forward junction at 20.60 dBm delivered at tt and 19.24 dBm at slow, 0.17 and
 0.63 dB under the model's limit of 20.77 and 19.87 dBm, so the model is now
 the optimistic one (datasheet, Power handling). The model
 load-pull (`make load-pull`, doc/load_pull.md) covers VSWR 3, 5 and 10 every
-15 degrees at tt and slow. rtl/antsw_model_tt.svh holds the tt parameters
-that the sequencer's model bench uses; `make model-params` regenerates it.
+15 degrees at tt and slow, and sets the transistor stress bench at VSWR 10
+(benches/stress10.sp) beside it at eight phases and the corner's supply.
+rtl/antsw_model_tt.svh holds the tt parameters that the sequencer's model
+bench uses; `make model-params` regenerates it.
 
 ## Sequencer
 
