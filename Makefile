@@ -137,6 +137,14 @@ convergence: netlists layout merged seq-cosim
 chip-convergence: netlists layout merged seq-cosim
 	$(PYTHON) benches/convergence.py --bench chip --corner tt --jobs 4
 
+# The stress benches at their least margins: VSWR 3 at slow and 1.62 V, VSWR 10
+# at slow and 1.98 V (gate) and at fast and 1.62 V (junctions), all at 0 degrees
+.PHONY: stress-convergence
+stress-convergence: netlists layout merged
+	$(PYTHON) benches/convergence.py --bench stress --corner slow --at vdd=1.62 --jobs 4
+	$(PYTHON) benches/convergence.py --bench stress10 --corner slow --at vdd=1.98 --at phase=0 --jobs 4
+	$(PYTHON) benches/convergence.py --bench stress10 --corner fast --at vdd=1.62 --at phase=0 --jobs 4
+
 # The idle current in TX with reltol 1e-4 and with gear integration
 idle-convergence: netlists layout merged seq-routed
 	$(PYTHON) benches/convergence.py --bench idle --corner tt --at mode=3

@@ -13,10 +13,10 @@ POST = ("python3 benches/rfmeasure.py tx.txt --f0 900e6 --avail-dbm 15.4 "
         "--out 'v(ant)' --iso 'v(rx)'")
 FIGURES = ["il_db", "hd3_dbc", "iso_db", "off_margin_v", "on_forward_v",
            "junction_margin_v"]
-# "tx tt: il_db=..." or, with a parameter, "idle tt mode=3.0: idd_ua=..."
-SUMMARY = re.compile(r"^(\w+) (\w+)(?: [\w.=]+)?: (.*)$")
+# "tx tt: il_db=..." or, with parameters, "idle tt mode=3.0: idd_ua=..."
+SUMMARY = re.compile(r"^(\w+) (\w+)(?: [\w.=]+)*: (.*)$")
 
-TRAN = re.compile(r"^tran 4p 120n 115\.5n 4p$", re.M)
+TRAN = re.compile(r"^( *)tran (\d+)p 120n 115\.5n \2p$", re.M)
 PACE = re.compile(r"^vpace pace 0 pulse\(0 1 \{window - 20p\} 2p 2p 2p 8p 600\)$", re.M)
 WINDOW = re.compile(r"^\.param window=\{104\*period\}$", re.M)
 
@@ -37,7 +37,7 @@ def replace(pattern, new, text):
 
 
 def half_step(deck):
-    deck = replace(TRAN, "tran 2p 120n 115.5n 2p", deck)
+    deck = replace(TRAN, lambda match: f"{match[1]}tran {int(match[2]) / 2:g}p 120n 115.5n {int(match[2]) / 2:g}p", deck)
     return replace(PACE, "vpace pace 0 pulse(0 1 {window - 20p} 1p 1p 1p 4p 1200)", deck)
 
 
@@ -45,9 +45,16 @@ def tight_reltol(deck):
     return deck.replace("\n.control\n", "\n.options reltol=1e-4\n\n.control\n", 1)
 
 
+RELTOL = re.compile(r"^\.options reltol=1e-5$", re.M)
+
+
+def tighter_reltol(deck):
+    return replace(RELTOL, ".options reltol=1e-6", deck)
+
+
 def late_window(deck):
     deck = replace(WINDOW, ".param window={212*period}", deck)
-    return replace(TRAN, "tran 4p 240n 235.5n 4p", deck)
+    return replace(TRAN, lambda match: f"{match[1]}tran {match[2]}p 240n 235.5n {match[2]}p", deck)
 
 
 WAKE_PACE = re.compile(r"^vpace_wake pace_wake 0 pulse\(0 1 \{wakeburst - 0\.1n\} 4p 4p 4p 16p 7240\)$", re.M)
@@ -82,11 +89,23 @@ BENCHES = {
         "post": POST,
         "record": "tx.txt",
     },
+    "stress": {
+        "variants": [
+            ("stress", None, "bench: 116 to 120 ns, 10 ps, 2 ps in the window, reltol 1e-5"),
+            ("stress_half", half_step, "half step: 5 ps, 1 ps in the window"),
+            ("stress_reltol", tighter_reltol, "reltol 1e-6"),
+            ("stress_late", late_window, "late window: 236 to 240 ns"),
+        ],
+        "figures": ["vds_v", "vgate_v", "junction_margin_v", "off_margin_v", "harmonic_dbm"],
+        "post": ("python3 benches/rfmeasure.py stress_0.txt stress_90.txt stress_180.txt "
+                 "stress_270.txt --f0 900e6 --avail-dbm 15.4 --out vr --current 'i(vload)'"),
+        "record": "wrdata stress_",
+    },
     "stress10": {
         "variants": [
-            ("stress10", None, "bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-3"),
-            ("stress10_half", half_step, "half step: 2 ps, 1 ps in the window"),
-            ("stress10_reltol", tight_reltol, "reltol 1e-4"),
+            ("stress10", None, "bench: 116 to 120 ns, 10 ps, 2 ps in the window, reltol 1e-5"),
+            ("stress10_half", half_step, "half step: 5 ps, 1 ps in the window"),
+            ("stress10_reltol", tighter_reltol, "reltol 1e-6"),
             ("stress10_late", late_window, "late window: 236 to 240 ns"),
         ],
         "figures": ["vds_v", "vgate_v", "junction_margin_v", "pout_dbm", "harmonic_dbm"],
@@ -143,7 +162,7 @@ def write_variants(bench):
 def start(name, config, corner, bench, at):
     config_arg = "signoff/antsw.toml" if name == bench else str(config.relative_to(ROOT))
     log = open(ROOT / FOLDER / f"{name}.log", "w")
-    command = ["signoff", "sim", config_arg, name, "--corner", corner,
+    command = ["signoff", "sim", config_arg, name, "--corner", corner, "--samples", "0",
                "--out", str(FOLDER / "runs" / name)]
     for setting in at or []:
         command += ["--at", setting]
@@ -227,7 +246,8 @@ def main(argv=None):
     print(text)
     where = ", ".join([args.corner] + (args.at or []))
     print(f"\n{where}, wall {wall:.0f} s; each shift is against the bench's own figure")
-    (ROOT / FOLDER / f"{args.bench}_table.md").write_text(text + "\n")
+    point = "_".join([args.bench, args.corner] + [setting.replace("=", "") for setting in args.at or []])
+    (ROOT / FOLDER / f"{point}_table.md").write_text(text + "\n")
     return 1 if failed else 0
 
 

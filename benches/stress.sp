@@ -17,6 +17,11 @@
 .param period={1/900meg}
 .param window={104*period}
 
+* At reltol 1e-3 a numerical DC current drifts the deep n-wells and bodies,
+* and the junction figures at 1.62 V read up to 0.11 V low. From 1e-5 on they
+* hold within a millivolt.
+.options reltol=1e-5
+
 * SUPPLY AND MODE
 vdd vdd 0 {vdd}
 vtxg tx_gate 0 {vdd}
@@ -39,9 +44,8 @@ rrx rx 0 50
 
 xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 
-* Breakpoints every 2 ps over the measured periods, while the settling part
-* runs at the 4 ps limit of the tran line. Coarser settling steps drift the
-* bodies by a numerical DC current.
+* Breakpoints every 2 ps over the measured periods. At reltol 1e-5 the
+* settling part may step 10 ps.
 vpace pace 0 pulse(0 1 {window - 20p} 2p 2p 2p 8p 600)
 rpace pace 0 1k
 
@@ -78,7 +82,7 @@ foreach phase 0 90 180 270
     alterparam cload=4.4210p
   end
   reset
-  tran 4p 120n 115.5n 4p
+  tran 10p 120n 115.5n 10p
 
   * DEVICE VOLTAGES
   * Drain to source of each device, and its gate to either terminal

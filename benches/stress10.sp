@@ -27,6 +27,11 @@
 .param period={1/900meg}
 .param window={104*period}
 
+* At reltol 1e-3 the TX deep n-well drifts 0.15 V under VDD by a numerical DC
+* current at VSWR 10, and its junction to substrate reads 60 mV forward. From
+* 1e-5 on, the figures hold within 0.5 mV for about 10% more time.
+.options reltol=1e-5
+
 * SUPPLY AND MODE
 vdd vdd 0 {vdd}
 vtxg tx_gate 0 {vdd}
@@ -50,9 +55,9 @@ rrx rx 0 50
 
 xdut ant tx rx vdd 0 tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias vdd antsw
 
-* Breakpoints every 2 ps over the measured periods, while the settling part
-* runs at the 4 ps limit of the tran line. Coarser settling steps drift the
-* bodies by a numerical DC current.
+* Breakpoints every 2 ps over the measured periods. At reltol 1e-5 the
+* settling part may step 10 ps: every figure stays within 0.2 mV of a run
+* limited to 4 ps, in 57% of the time.
 vpace pace 0 pulse(0 1 {window - 20p} 2p 2p 2p 8p 600)
 rpace pace 0 1k
 
@@ -63,7 +68,7 @@ rpace pace 0 1k
 
 .control
 * the record starts just before the measured window
-tran 4p 120n 115.5n 4p
+tran 10p 120n 115.5n 10p
 
 * DEVICE VOLTAGES
 * Drain to source of each device, and its gate to either terminal. The worst

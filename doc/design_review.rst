@@ -214,9 +214,13 @@ macro, and a row whose part is not built yet says so.
      - At fast, 1.98 V, 15.4 dBm available and VSWR 10 at 0 degrees, the off
        RX stack's ANT-side gate to drain peaks at 2.624 V against 2.6 V.
      - breaks the device limit at VSWR 10
-     - A stress bench at VSWR 10 over eight phases at every corner, and the RX
-       feed-forward capacitors re-sized.
-     - not built yet (signoff/pending).
+     - A stress bench at VSWR 10 over eight phases at every corner. The RX
+       stack's drain-source capacitors re-sized (128 and 32 fF) and a
+       capacitor added from each of its gates to one of the device's ends
+       (220, 50 and 18 fF), drawn in layout/stacks.tcl.
+     - stress10_vds, stress10_gate and stress10_junctions on the stress10
+       bench, eight phases at every corner (datasheet, Ruggedness), and
+       make stress-convergence.
    * - 23
      - With the clock stopped, sleep draws 2.82 uA at tt, nearly all of it the
        low bias, in the state where the wearable spends its life.
@@ -306,9 +310,11 @@ macro, and a row whose part is not built yet says so.
      - At slow, 1.62 V and VSWR 10 the TX deep n-well goes 64 mV forward to
        the substrate.
      - breaks the junction requirement at VSWR 10
-     - The TX deep n-well's resistor and capacitor re-sized with the RX
-       feed-forward capacitors, under ruggedness rows.
-     - not built yet (signoff/pending, vswr10).
+     - None in the circuit. The forward bias came from the solver: at
+       reltol 1e-5 the same point keeps 0.10 V of reverse bias, and the
+       stress benches now run at that tolerance (doc/failures.md).
+     - stress10_junctions at 1.62 V and 1.98 V on the stress10 bench, and
+       make stress-convergence.
    * - 34
      - The routed sequencer costs about 2 s of one core a clock cycle, so the
        idle bench through a 640-cycle wake ran past the tool's time-out.

@@ -18,7 +18,7 @@ NETLIST = {
     "tx": "extracted", "rx": "extracted", "stress": "extracted", "chip": "extracted",
     "idle": "extracted", "match": "extracted", "lowbias_loop": "extracted",
     "lowbias_startup": "extracted", "model": "model and extracted", "comp": "model",
-    "seq": "RTL", "flow": "routed layout", "shutdown": "extracted",
+    "seq": "RTL", "flow": "routed layout", "shutdown": "extracted", "stress10": "extracted",
 }
 
 # The idle bench's runs, one a mode
@@ -66,6 +66,7 @@ def read_values(run):
 
 
 def read_printed(run, bench, corner):
+    """Figures of one run: its deck's or command's log, then its post script's."""
     folder = Path(run) / "spec" / bench / corner
     path = folder / "run.log"
     if not path.is_file():
@@ -73,10 +74,13 @@ def read_printed(run, bench, corner):
     if not path.is_file():
         raise TableError(f"{folder}: no run.log or command.log")
     figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
+    for log in (path, folder / "post.log"):
+        if not log.is_file():
+            continue
+        for line in log.read_text().splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures[match[1]] = float(match[2])
     return figures
 
 
@@ -216,6 +220,85 @@ def idle_table(run):
     return "\n".join(lines)
 
 
+def read_where(run, row):
+    """{corner: [(value, settings)]} of one row, settings as {name: text}."""
+    path = Path(run) / "spec" / "values.csv"
+    found = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] != row:
+                continue
+            corner, *settings = record["where"].split()
+            found.setdefault(corner, []).append(
+                (float(record["value"]), dict(setting.split("=") for setting in settings)))
+    if sorted(found) != sorted(CORNERS):
+        raise TableError(f"{path}: {row} has corners {sorted(found)}")
+    return found
+
+
+def worst(entries, largest, **settings):
+    chosen = [entry for entry in entries
+              if all(float(entry[1][name]) == value for name, value in settings.items())]
+    if not chosen:
+        raise TableError(f"no value at {settings}")
+    return (max if largest else min)(chosen, key=lambda entry: entry[0])
+
+
+def ruggedness_table(run):
+    rows = [("peak drain-source, 1.98 V (V)", "stress10_vds", True, {"vdd": 1.98}),
+            ("peak gate to drain or source, 1.98 V (V)", "stress10_gate", True, {"vdd": 1.98}),
+            ("least junction reverse bias, 1.98 V (V)", "stress10_junctions", False, {"vdd": 1.98}),
+            ("least junction reverse bias, 1.62 V (V)", "stress10_junctions", False, {"vdd": 1.62})]
+    lines = ["| Worst over eight phases | tt | slow | fast |", "|---|---|---|---|"]
+    for about, row, largest, settings in rows:
+        found = read_where(run, row)
+        cells = []
+        for corner in CORNERS:
+            value, where = worst(found[corner], largest, **settings)
+            cells.append(f"{value:.3f} at {float(where['phase']):g} deg")
+        lines.append(f"| {about} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def harmonics_table(run):
+    lines = ["| Figure | tt | slow | fast |", "|---|---|---|---|"]
+    tx = {corner: read_printed(run, "tx", corner) for corner in CORNERS}
+
+    def pick(figures, name, where):
+        if name not in figures:
+            raise TableError(f"{where} printed no {name}")
+        return figures[name]
+
+    for name, about in (("pout_dbm", "delivered, 50 Ohm (dBm)"), ("hd2_dbm", "HD2, 50 Ohm (dBm)"),
+                        ("hd3_dbm", "HD3, 50 Ohm (dBm)")):
+        lines.append(f"| {about} | " + " | ".join(
+            f"{pick(tx[c], name, 'tx ' + c):.1f}" for c in CORNERS) + " |")
+
+    # Single-tone to two-tone for a memoryless polynomial: IM2 is HD2 + 6.02 dB
+    # and IM3 is HD3 + 9.54 dB, each relative to the carrier
+    oip2, oip3 = [], []
+    for corner in CORNERS:
+        pout = pick(tx[corner], "pout_dbm", "tx " + corner)
+        oip2.append(pout - (pick(tx[corner], "hd2_dbm", "tx " + corner) - pout + 6.02))
+        oip3.append(pout - (pick(tx[corner], "hd3_dbm", "tx " + corner) - pout + 9.54) / 2)
+    lines.append("| implied OIP2, 50 Ohm (dBm) | " + " | ".join(f"{v:.1f}" for v in oip2) + " |")
+    lines.append("| implied OIP3, 50 Ohm (dBm) | " + " | ".join(f"{v:.1f}" for v in oip3) + " |")
+
+    for harmonic in ("hd2", "hd3"):
+        cells = []
+        for corner in CORNERS:
+            candidates = []
+            for vdd in ("1.62", "1.98"):
+                figures = read_printed(run, "stress", f"{corner}_vdd_{vdd}")
+                for phase in (0, 90, 180, 270):
+                    name = f"stress_{phase}_{harmonic}_dbm"
+                    candidates.append((pick(figures, name, f"stress {corner} {vdd} V"), phase, vdd))
+            value, phase, vdd = max(candidates)
+            cells.append(f"{value:.1f} at {phase} deg, {vdd} V")
+        lines.append(f"| worst {harmonic.upper()}, VSWR 3 (dBm) | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 # OUTPUT
 
 def replace_block(path, name, text):
@@ -246,6 +329,8 @@ def main(argv=None):
         replace_block(args.datasheet, "budget", budget_table(args.run))
         replace_block(args.datasheet, "power", power_table(args.run))
         replace_block(args.datasheet, "idle", idle_table(args.run))
+        replace_block(args.datasheet, "ruggedness", ruggedness_table(args.run))
+        replace_block(args.datasheet, "harmonics", harmonics_table(args.run))
     except TableError as error:
         print(f"results_table: error: {error}", file=sys.stderr)
         return 1

@@ -502,3 +502,76 @@ tried on scratch copies of the TX run:
 The idle deck now steps at most 5 ns and stops at 5.85 us, 0.1 us after its
 window closes. The looser tolerances are not used: a setting under which the
 kit's cells miscount gives a current of some other circuit.
+
+## Off RX gate stress at VSWR 10
+
+The first run of the VSWR 10 stress bench on the drawn macro (fast, 1.98 V,
+0 degrees, reltol 1e-3 at the time) put 2.630 V between the ANT-side gate and
+drain of the off RX stack (g1 to n1), against 2.6 V. The three devices took
+1.19, 0.99 and 1.09 V drain-source, and every gate sat off its device's
+midpoint: g1-n1 2.630 V against g1-n2 2.542 V, g2-n2 2.583 V against g2-n3
+2.375 V, g3-n4 2.562 V against g3-n3 2.491 V. The gates couple to their bodies
+and through their resistors to AC ground, and only M1 had a gate capacitor.
+
+We tried the sizes on scratch copies of that run, with the extracted stack's
+capacitors changed in its netlist:
+
+- n1-g1 from 160 to 220 fF alone centred g1 (2.566 and 2.585 V), but g2-n2
+  stayed at 2.588 V, 12 mV under the limit.
+- n1-n2 from 100 to 145 fF with n2-n3 from 60 to 41 fF evened the drain-source
+  voltages (1.10, 1.06 and 1.11 V) and raised g2-n2 to 2.625 V.
+- n1-g1 at 220 fF with a new 50 fF from n2 to g2 left g1-n2 at 2.595 V.
+- n1-n2 128 fF, n2-n3 32 fF, n1-g1 220 fF and n2-g2 50 fF gave at most
+  2.570 V, now at g3-n4.
+- The same with a new 18 fF from n4 to g3 gave at most 2.550 V at fast and
+  2.558 V at tt (0 degrees), and under 2.51 V at 45 and 315 degrees.
+
+The last set is drawn (layout/stacks.tcl takes the five sides as a list). On
+the drawn stacks the stress10 rows read at most 2.577 V (slow, 0 degrees) and
+2.562 V at fast, with 1.121 V drain-source.
+
+## TX deep n-well forward at VSWR 10 from the solver's tolerance
+
+At slow, 1.62 V and 0 degrees the VSWR 10 bench read the TX deep n-well 64 mV
+forward to the substrate and 21 mV from forward to the first p-well. The
+well's time average over the window was 1.465 V, 0.155 V under VDD, so 15 uA
+would have had to leave the well through junctions that the same run showed
+reverse-biased. Putting 0 V sources in series with the well diodes, which
+adds their currents to the solver's convergence test, moved the average to
+1.611 V and the margin to +89 mV. With the bench's own netlist the margin read
++88.5 mV at reltol 1e-4, +101.0 mV at 1e-5 and +101.4 mV at 1e-6, while half
+the step and a window at 236 to 240 ns moved the 1e-3 figure by less than
+6 mV. The bench now runs at reltol 1e-5. At that tolerance a 10 ps step in the
+settling part gives the same figures within 0.2 mV as 4 ps, in 57% of the
+time. The TX well's resistor and capacitor were left as they are.
+
+## TX deep n-well at VSWR 10 at a crossing
+
+The stress10 bench at the four crossing corners of the README (run outside
+CI) held every row but one: with ff devices at -20 C and high passives, 1.62 V
+and 0 degrees, the TX deep n-well keeps 0.30 V to the substrate but goes
+54 mV forward to the first p-well (b1). The bodies follow the ANT swing of
+about 3.1 V peak, the well's mean is held at VDD by its resistor, and the
+well's swing is set by the divider of the p-well junctions against the well's
+junction to substrate and the 450 fF MIM capacitor to VSS. The sum of the
+two margins is fixed by the swing and the supply (0.25 V at that crossing),
+so the capacitor only moves it between them, and the resistor, which sets the
+mean, cannot add to it. Attempts on scratch copies of the runs, with the
+extracted capacitor changed (side in um, least of the two margins):
+
+| Side | ff, passives high, -20 C | ss, passives low, 85 C | slow | fast | tt |
+|---|---|---|---|---|---|
+| 15 (drawn) | -0.055 (to b1) | 0.034 (to substrate) | 0.101 | 0.077 | 0.114 |
+| 14 | 0.007 | -0.010 | 0.050 | 0.121 | 0.089 |
+| 13.5 | 0.039 | -0.032 | 0.025 | 0.122 | 0.062 |
+| 13 | 0.071 | | 0.000 | 0.094 | 0.035 |
+| 12.5 | 0.103 | | | 0.065 | |
+| 10 | -0.018 (to substrate) | | | -0.074 | |
+
+The MIM capacitor moves with the passives and the junctions with the
+devices, so the crossing with high passives needs a side under 14.1 um and
+the one with low passives a side over 14.2 um. No size holds both, and the
+capacitor stays at 15 um, which holds every locked corner. The miss stands
+in signoff/pending as vswr10_crossing. A well capacitance that tracks the
+junctions (more deep n-well area, about 3300 um^2 more for the same 400 fF)
+is the way we see to close it.

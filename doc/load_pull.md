@@ -97,16 +97,16 @@ The transistor figures come from `signoff sim signoff/antsw.toml stress10 --corn
 
 | Phase (deg) | Delivered, model (dBm) | Transistors (dBm) | Difference (dB) | Peak V_DS, model (V) | Transistors (V) | Difference (V) | Peak gate, model (V) | Transistors (V) | Difference (V) | Junction margin, model (V) | Transistors (V) | Difference (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 10.23 | 10.28 | -0.05 | 1.105 | 1.126 | -0.021 | 2.402 | 2.383 | +0.019 | 0.142 | 0.127 | +0.015 |
-| 45 | 10.11 | 10.24 | -0.13 | 1.006 | 1.037 | -0.030 | 2.348 | 2.336 | +0.012 | 0.144 | 0.133 | +0.011 |
-| 90 | 9.87 | 10.00 | -0.13 | 0.752 | 0.775 | -0.023 | 2.209 | 2.201 | +0.008 | 0.151 | 0.143 | +0.007 |
-| 135 | 9.67 | 9.73 | -0.06 | 0.406 | 0.415 | -0.009 | 2.021 | 2.016 | +0.005 | 0.159 | 0.154 | +0.005 |
-| 180 | 9.60 | 9.57 | +0.03 | 0.102 | 0.103 | -0.001 | 1.856 | 1.854 | +0.002 | 0.164 | 0.160 | +0.004 |
-| 225 | 9.72 | 9.61 | +0.11 | 0.408 | 0.409 | +0.000 | 2.022 | 2.013 | +0.009 | 0.163 | 0.156 | +0.006 |
-| 270 | 9.95 | 9.82 | +0.13 | 0.758 | 0.758 | +0.000 | 2.213 | 2.194 | +0.019 | 0.155 | 0.149 | +0.006 |
-| 315 | 10.16 | 10.10 | +0.06 | 1.013 | 1.019 | -0.006 | 2.352 | 2.328 | +0.024 | 0.147 | 0.133 | +0.014 |
+| 0 | 10.23 | 10.28 | -0.05 | 1.105 | 1.120 | -0.015 | 2.402 | 2.385 | +0.017 | 0.142 | 0.143 | -0.001 |
+| 45 | 10.11 | 10.23 | -0.13 | 1.006 | 1.031 | -0.025 | 2.348 | 2.338 | +0.010 | 0.144 | 0.144 | +0.000 |
+| 90 | 9.87 | 10.00 | -0.12 | 0.752 | 0.771 | -0.020 | 2.209 | 2.203 | +0.007 | 0.151 | 0.150 | +0.001 |
+| 135 | 9.67 | 9.73 | -0.06 | 0.406 | 0.414 | -0.008 | 2.021 | 2.017 | +0.005 | 0.159 | 0.157 | +0.002 |
+| 180 | 9.60 | 9.57 | +0.03 | 0.102 | 0.103 | -0.001 | 1.856 | 1.854 | +0.002 | 0.164 | 0.161 | +0.003 |
+| 225 | 9.72 | 9.61 | +0.10 | 0.408 | 0.408 | +0.001 | 2.022 | 2.014 | +0.009 | 0.163 | 0.161 | +0.002 |
+| 270 | 9.95 | 9.82 | +0.12 | 0.758 | 0.755 | +0.003 | 2.213 | 2.195 | +0.018 | 0.155 | 0.156 | +0.000 |
+| 315 | 10.16 | 10.10 | +0.06 | 1.013 | 1.014 | -0.002 | 2.352 | 2.330 | +0.021 | 0.147 | 0.148 | -0.001 |
 
-The largest differences, model less transistors, are -0.13 dB in delivered power at 45 degrees, -0.030 V in peak V_DS at 45 degrees, +0.024 V in peak gate to drain or source at 315 degrees and +0.015 V in least junction reverse bias at 0 degrees. The model puts peak V_DS below the transistors' at 7 of 8 phases, the gate peak below at 0 and the junction reverse bias above at 8.
+The largest differences, model less transistors, are -0.13 dB in delivered power at 45 degrees, -0.025 V in peak V_DS at 45 degrees, +0.021 V in peak gate to drain or source at 315 degrees and +0.003 V in least junction reverse bias at 180 degrees. The model puts peak V_DS below the transistors' at 6 of 8 phases, the gate peak below at 0 and the junction reverse bias above at 5.
 
 ## slow, 1.62 V
 
@@ -197,15 +197,13 @@ The transistor figures come from `signoff sim signoff/antsw.toml stress10 --corn
 
 | Phase (deg) | Delivered, model (dBm) | Transistors (dBm) | Difference (dB) | Peak V_DS, model (V) | Transistors (V) | Difference (V) | Peak gate, model (V) | Transistors (V) | Difference (V) | Junction margin, model (V) | Transistors (V) | Difference (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 10.04 | 10.24 | -0.20 | 1.102 | 1.127 | -0.025 | 2.240 | 2.220 | +0.020 | 0.041 | -0.058 | +0.099 |
-| 45 | 10.02 | 10.18 | -0.15 | 1.000 | 1.038 | -0.038 | 2.183 | 2.169 | +0.014 | 0.112 | 0.093 | +0.019 |
-| 90 | 9.76 | 9.89 | -0.13 | 0.743 | 0.771 | -0.028 | 2.038 | 2.029 | +0.009 | 0.116 | 0.103 | +0.013 |
-| 135 | 9.52 | 9.58 | -0.06 | 0.400 | 0.411 | -0.011 | 1.845 | 1.839 | +0.006 | 0.122 | 0.113 | +0.009 |
-| 180 | 9.45 | 9.42 | +0.03 | 0.101 | 0.102 | -0.001 | 1.677 | 1.675 | +0.002 | 0.127 | 0.119 | +0.007 |
-| 225 | 9.60 | 9.49 | +0.11 | 0.403 | 0.405 | -0.002 | 1.847 | 1.837 | +0.010 | 0.128 | 0.119 | +0.009 |
-| 270 | 9.87 | 9.73 | +0.13 | 0.752 | 0.755 | -0.003 | 2.043 | 2.022 | +0.021 | 0.124 | 0.115 | +0.009 |
-| 315 | 10.11 | 10.05 | +0.06 | 1.010 | 1.021 | -0.011 | 2.188 | 2.162 | +0.027 | 0.110 | -0.019 | +0.129 |
+| 0 | 10.04 | 10.24 | -0.20 | 1.102 | 1.121 | -0.018 | 2.240 | 2.223 | +0.018 | 0.041 | 0.101 | -0.061 |
+| 45 | 10.02 | 10.17 | -0.15 | 1.000 | 1.028 | -0.028 | 2.183 | 2.172 | +0.010 | 0.112 | 0.113 | +0.000 |
+| 90 | 9.76 | 9.88 | -0.13 | 0.743 | 0.764 | -0.022 | 2.038 | 2.031 | +0.007 | 0.116 | 0.115 | +0.001 |
+| 135 | 9.52 | 9.57 | -0.05 | 0.400 | 0.408 | -0.009 | 1.845 | 1.840 | +0.005 | 0.122 | 0.119 | +0.003 |
+| 180 | 9.45 | 9.42 | +0.03 | 0.101 | 0.102 | -0.001 | 1.677 | 1.675 | +0.002 | 0.127 | 0.123 | +0.004 |
+| 225 | 9.60 | 9.49 | +0.11 | 0.403 | 0.404 | +0.000 | 1.847 | 1.838 | +0.009 | 0.128 | 0.125 | +0.003 |
+| 270 | 9.87 | 9.74 | +0.12 | 0.752 | 0.751 | +0.001 | 2.043 | 2.025 | +0.018 | 0.124 | 0.124 | +0.000 |
+| 315 | 10.11 | 10.06 | +0.05 | 1.010 | 1.014 | -0.004 | 2.188 | 2.166 | +0.022 | 0.110 | 0.119 | -0.009 |
 
-The largest differences, model less transistors, are -0.20 dB in delivered power at 0 degrees, -0.038 V in peak V_DS at 45 degrees, +0.027 V in peak gate to drain or source at 315 degrees and +0.129 V in least junction reverse bias at 315 degrees. The model puts peak V_DS below the transistors' at 8 of 8 phases, the gate peak below at 0 and the junction reverse bias above at 8.
-
-In the transistor runs a junction loses its reverse bias at 0 and 315 degrees (down to -0.058 V), where the model gives 0.041 and 0.110 V. The stress10 runs report the row stress10_junctions as missed.
+The largest differences, model less transistors, are -0.20 dB in delivered power at 0 degrees, -0.028 V in peak V_DS at 45 degrees, +0.022 V in peak gate to drain or source at 315 degrees and -0.061 V in least junction reverse bias at 0 degrees. The model puts peak V_DS below the transistors' at 7 of 8 phases, the gate peak below at 0 and the junction reverse bias above at 5.
