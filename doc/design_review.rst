@@ -162,7 +162,7 @@ macro, and a row whose part is not built yet says so.
        17.5 dBm at slow. A 450 fF MIM from the TX deep n-well to VSS moved
        the limit to 21.2 and 20.3 dBm, set by b1 to the deep n-well.
      - the recorded power sweep (make power-sweep, 21.25 dBm at tt and
-       20.34 dBm at slow with 15 nH), p01db_stretch from the model, and the
+       20.38 dBm at slow on the drawn macro), p01db_stretch from the model, and the
        row junctions_vswr_low_supply, which the same capacitor made pass.
    * - 16
      - In RX mode the off TX stack passes about 2% of the received power into

@@ -106,7 +106,7 @@ C {lab_pin.sym} -300 350 0 0 {name=l48 sig_type=std_logic lab=dnw}
 C {lab_pin.sym} -320 320 0 0 {name=l49 sig_type=std_logic lab=vss}
 
 T {FEED-FORWARD CAPACITORS} 300 140 0 0 0.3 0.3 {}
-T {In TX mode this off stack takes the whole ANT swing (3.4 V peak at VSWR 10), and its
+T {In TX mode this off stack takes the whole ANT swing (3.3 V peak at VSWR 10), and its
 resistors and bodies pull every gate toward AC ground. Sized in the VSWR 10 stress bench at
 fast: drain-source across M1 and M2 to share the swing, and one capacitor from each gate
 to its drain or source to hold the gate near its device's midpoint (at most 2.56 V).} 300 170 0 0 0.2 0.2 {}

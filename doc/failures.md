@@ -545,6 +545,14 @@ the step and a window at 236 to 240 ns moved the 1e-3 figure by less than
 settling part gives the same figures within 0.2 mV as 4 ps, in 57% of the
 time. The TX well's resistor and capacitor were left as they are.
 
+The VSWR 3 stress bench carried the same drift: at slow and 1.62 V it read
+0.097 V of junction margin at reltol 1e-3 and 0.117 V at 1e-5, and it now
+runs at 1e-5 too. So did the power sweep, which runs the tx bench up to
+22 dBm: at 1e-5 its first forward junction moved from 20.60 to 21.25 dBm
+delivered at tt and from 19.24 to 20.38 dBm at slow, and half the step at the
+limit points now moves the margin by under 2 mV, where it moved 21 and 43 mV
+before.
+
 ## TX deep n-well at VSWR 10 at a crossing
 
 The stress10 bench at the four crossing corners of the README (run outside
