@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/convergence")
 POST = ("python3 benches/rfmeasure.py tx.txt --f0 900e6 --avail-dbm 15.4 "
         "--out 'v(ant)' --iso 'v(rx)'")
-FIGURES = ["il_db", "hd3_dbc", "iso_db", "off_margin_v", "on_forward_v",
-           "junction_margin_v"]
+FIGURES = ["il_db", "hd3_dbc", "hd2_dbm", "harmonic_dbm", "iso_db", "off_margin_v",
+           "on_forward_v", "junction_margin_v"]
 # "tx tt: il_db=..." or, with parameters, "idle tt mode=3.0: idd_ua=..."
 SUMMARY = re.compile(r"^(\w+) (\w+)(?: [\w.=]+)*: (.*)$")
 
@@ -80,9 +80,9 @@ def gear(deck):
 BENCHES = {
     "tx": {
         "variants": [
-            ("tx", None, "bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-3"),
+            ("tx", None, "bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-5"),
             ("tx_half", half_step, "half step: 2 ps, 1 ps in the window"),
-            ("tx_reltol", tight_reltol, "reltol 1e-4"),
+            ("tx_reltol", tighter_reltol, "reltol 1e-6"),
             ("tx_late", late_window, "late window: 236 to 240 ns"),
         ],
         "figures": FIGURES,

@@ -40,16 +40,12 @@ class SweepError(Exception):
 # VARIANTS
 # Each point is the tx deck with its available power changed and every
 # junction's least reverse bias printed, so the record can name the junction
-# that sets the limit. The post measures against the point's own power. The
-# points run at reltol 1e-5, because at the bench's 1e-3 the deep n-wells
-# drift by a numerical DC current at high swing (doc/failures.md).
-CONTROL = re.compile(r"^\.control$", re.M)
+# that sets the limit. The post measures against the point's own power.
 
 
 def deck_for(pavail, half):
     deck = (ROOT / "benches/tx.sp").read_text()
     deck = replace(PAVAIL, f".param pavail={pavail:.2f}", deck)
-    deck = replace(CONTROL, ".options reltol=1e-5\n\n.control", deck)
     name = '"junction_{$stack}_{$cathodes[$junction]}_{$anodes[$junction]} = $&least"'
     deck = replace(LEAST, r"\1" + f"    echo {name}\n", deck)
     if half:

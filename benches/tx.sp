@@ -12,6 +12,10 @@
 .param period={1/900meg}
 .param window={104*period}
 
+* On the drawn macro the junction figures still moved by 6.5 mV from reltol
+* 1e-3 to 1e-4, by a numerical DC drift of the deep n-wells.
+.options reltol=1e-5
+
 * SUPPLY AND MODE
 vdd vdd 0 {vdd}
 vtxg tx_gate 0 {vdd}

@@ -125,7 +125,7 @@ stand in signoff/pending and are printed by every check, so a run with open
 items ends in SIGNOFF OPEN.
 
 Build everything from source, run the unit tests and every sign-off
-configuration (the command CI runs, about 21 minutes on 8 cores):
+configuration (the command CI runs, about 22 minutes on 8 cores):
 
     make check
 
@@ -143,7 +143,7 @@ Longer runs, recorded and kept out of CI:
 
 | Target | Run | Record |
 |---|---|---|
-| make convergence | tx at tt with half the step, reltol 1e-4 and a later window | doc/failures.md |
+| make convergence | tx at tt with half the step, reltol 1e-6 and a later window | doc/failures.md |
 | make chip-convergence | the chip bench at tt with half the step and twice the length of the wake burst, and with reltol 1e-4 | Convergence below |
 | make idle-convergence | the idle bench in TX at tt with reltol 1e-4 and with gear integration | Convergence below |
 | make stress-convergence | the stress benches at their least margins with half the step, reltol 1e-6 and a later window | Convergence below |
@@ -283,10 +283,11 @@ bench simulates and the macro's LVS netlist takes without the capacitors.
 ## Convergence
 
 `make convergence` reruns tx at tt with half the step, a tenfold tighter reltol
-and a window 120 ns later. On the final design (extracted stacks with the TX
-well capacitor, 15 nH) it moved IL by at most 0.0001 dB, HD3 by at most
-0.05 dB and every junction figure by at most 2.0 mV (the tables of this run
-and the earlier one are in doc/failures.md). Most of the spread seen before came from the
+and a window 120 ns later. The tx bench runs at reltol 1e-5, because on the
+drawn macro its junction figures still moved by 6.5 mV from 1e-3 to 1e-4. At
+1e-5 the target moves IL by at most 0.0001 dB, HD2 and HD3 by at most
+0.03 dB and every junction figure by at most 0.4 mV (the tables of this run
+and the earlier ones are in doc/failures.md). Most of the spread seen before came from the
 kit's pw2dn card, whose series resistance ngspice scales to about 1 pOhm. The
 top assembly therefore uses the kit's noresistor variant of that card, with
 the corner's capacitance parameters.
@@ -334,11 +335,11 @@ by at most 0.02 dB:
 | reltol 1e-6 | 1.1261 (+0.0000) | 2.1975 (+0.0000) | 0.077373 (-0.0000) | 10.285 (+0.0000) | -43.096 (-0.0100) | 49 |
 | late window: 236 to 240 ns | 1.126 (-0.0001) | 2.1975 (+0.0000) | 0.076701 (-0.0007) | 10.285 (+0.0000) | -43.083 (+0.0030) | 55 |
 
-The tx and chip benches keep reltol 1e-3, under which their own records above
-move by at most 2 mV. The power sweep runs the tx bench at reltol 1e-5,
-because at up to 22 dBm the same drift set its limits 0.65 dB (tt) and
-1.14 dB (slow) low. At its limit points half the step now moves the junction
-margin by at most 1.7 mV.
+The chip bench keeps reltol 1e-3, under which its record above moves by at
+most 1.4 mV. The power sweep runs the tx bench, now at reltol 1e-5, up to
+22 dBm, where the same drift had set its limits 0.65 dB (tt) and 1.14 dB
+(slow) low. At its limit points half the step now moves the junction margin
+by at most 1.7 mV.
 
 `make idle-convergence` reruns the idle bench in TX at tt with a tenfold
 tighter reltol and with gear integration, each with its window found afresh:
@@ -365,32 +366,33 @@ when it had a core to itself. Every run stays under the 600 s budget.
 
 | Bench | One run (s) | Runs in CI |
 |---|---|---|
-| tx | 39 to 42 | 3 |
+| tx | 39 to 46 | 3 |
 | rx | about 1 | 3, and 3 more for the RX driver fault |
-| match | 1 to 2 | 3 |
-| stress (four phases) | 137 to 150 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
-| chip (94 us, every mode change and wake) | 351 to 365 | 3 |
-| idle, sleep with the clock running | 74 | 1 |
-| idle, isolate, RX and TX (each through its ready count) | 405 to 435 | 1 each |
-| shutdown | 69 to 81 | 3 |
-| model | 88 to 90 | 3 |
-| comp | 59 to 62 | 3 |
-| seq (both logic benches) | 92 | 1, and 2 more for the sequencer faults |
-| flow | 102 | 1 |
-| lowbias_loop, lowbias_startup | 1 to 6 | 3 each |
+| match | about 2 | 3 |
+| stress (four phases) | 88 to 104 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
+| stress10 (one phase) | 24 to 38 | 8 phases at 1.98 V and 8 at 1.62 V at each corner, 48 in all |
+| chip (94 us, every mode change and wake) | 334 to 354 | 3 |
+| idle, sleep with the clock running | 67 | 1 |
+| idle, isolate, RX and TX (each through its ready count) | 379 to 418 | 1 each |
+| shutdown | 70 to 85 | 3 |
+| model | 83 to 87 | 3 |
+| comp | 57 to 59 | 3 |
+| seq (both logic benches) | 83 | 1, and 2 more for the sequencer faults |
+| flow | 95 | 1 |
+| lowbias_loop, lowbias_startup | 1 to 5 | 3 each |
 | stack_ron (each stack) | about 1 | 3 each |
 
-The whole CI (.ci/run) took 1379 s from that clone: the build and the unit
-tests (74 s, of which about 60 s is the clean-clone `make table` test), then
-signoff/antsw.toml with its spec check in 664 s and its fault check in 313 s,
-and the macro's configuration (DRC 81 s, spec 105 s). The spec check is bound
-by the total CPU time of its runs over the 8 cores rather than by one run;
-the chip and the three long idle runs take the most.
+The whole CI (.ci/run) took 1339 s from that clone. The unit tests took 63 s
+(about 60 s of it the clean-clone `make table` test), signoff/antsw.toml's spec
+check 788 s and its fault check 206 s, and the macro's configuration DRC 69 s
+and spec 46 s. The spec check is bound by the total CPU time of its runs over
+the 8 cores rather than by one run. The chip and the three long idle runs take
+the most, and the 48 stress10 runs add about 1,400 s of one core, while the
+stress runs at their 10 ps settling step take about 600 s less than before.
 
-An earlier clean-clone CI run of the same design, with nothing beside the
-clone and Debian's Python 3.13 first on PATH, gave identical figures and took
-1459 s on a busier machine, where the idle runs in isolate, RX and TX took
-455 to 502 s. The idle runs are the nearest to the 600 s budget.
+A second clean-clone CI run of the same commit, with nothing beside the clone
+(so the lock check read N/A), gave identical figures and took 1250 s. The idle
+runs are the nearest to the 600 s budget.
 
 ## Planted faults
 
@@ -399,8 +401,8 @@ from the last CI run.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/rx_gate_driver_slip.patch | RX gate driver wired to the RX bias line in the top assembly | rx_il, 23.9 to 25.4 dB at every corner |
-| tests/faults/rx_feedforward_tenth.patch | RX drain-gate feed-forward capacitor sized and drawn at a tenth of its value | stress_gate, 2.696 to 2.698 V at every corner |
+| tests/faults/rx_gate_driver_slip.patch | RX gate driver wired to the RX bias line in the top assembly | rx_il, 23.7 to 25.2 dB at every corner |
+| tests/faults/rx_feedforward_tenth.patch | RX drain-gate feed-forward capacitor sized and drawn at a tenth of its value (22 fF for 220 fF) | stress_gate, 2.659 to 2.665 V at every corner |
 | tests/faults/stack_gate_strap_short.patch | TX stack gate wires drawn short of their spine | LVS of tx_stack |
 | tests/faults/seq_short_dead_time.patch | dead-time count ending one cycle early (7 cycles for 8) | sequencer_bench, 857 failures |
 | tests/faults/seq_ready_early.patch | ready count ending one cycle early (126 cycles for 127) | sequencer_bench, 883 failures |

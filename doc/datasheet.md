@@ -306,11 +306,11 @@ off RX stack carries all of it. Each of that stack's gates has a capacitor to
 one of its device's ends (220, 50 and 18 fF), and the two ANT-side devices
 have drain-source capacitors (128 and 32 fF), so the three devices share the
 swing and every gate stays near its device's midpoint. The load takes 9.4 to
-10.3 dBm at VSWR 10, of which 4.8 dB is the mismatch of the load alone. Both
-stress benches run at reltol 1e-5 because a looser tolerance drifts the deep
-n-wells by a numerical DC current (doc/failures.md), and `make
-stress-convergence` repeats their least margins with half the step, reltol
-1e-6 and a window 120 ns later.
+10.3 dBm at VSWR 10, of which 4.8 dB is the mismatch of the load alone. The
+stress benches and the tx bench run at reltol 1e-5 because a looser tolerance
+drifts the deep n-wells by a numerical DC current (doc/failures.md), and
+`make stress-convergence` repeats the stress benches' least margins with half
+the step, reltol 1e-6 and a window 120 ns later.
 
 ### Harmonics
 

@@ -167,8 +167,21 @@ of wall time on three cores:
 Every shift is within the bounds we hold (IL 0.01 dB, HD3 3 dB, junction
 figures 5 mV). The same target on the schematic stacks with the kit's pw2dn
 card had moved on_forward_v by 0.100 V with half the step, which is the
-failure noted above. The stress bench uses the same window, step and
-breakpoints for each phase. The chip bench keeps its 12-period bursts, because
+failure noted above.
+
+On the drawn macro, with the RX stack's gate capacitors, the same target at
+reltol 1e-4 moved junction_margin_v by +6.5 mV, off_margin_v by +33 mV and
+HD2 by 0.17 dB, past those bounds, by the numerical drift of the deep n-wells
+found at VSWR 10 (below). The tx bench now runs at reltol 1e-5, like the
+stress benches, and the target compares it with 1e-6 (133 s of wall time on
+four cores):
+
+| Run | il_db | hd3_dbc | hd2_dbm | iso_db | off_margin_v | junction_margin_v | CPU s |
+|---|---|---|---|---|---|---|---|
+| bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-5 | 0.6726 | -77.219 | -49.24 | 44.093 | 1.1496 | 0.15294 | 51 |
+| half step: 2 ps, 1 ps in the window | 0.6725 (-0.0001) | -77.198 (+0.0210) | -49.242 (-0.0020) | 44.093 (+0.0000) | 1.1494 (-0.0002) | 0.15295 (+0.0000) | 87 |
+| reltol 1e-6 | 0.6726 (+0.0000) | -77.187 (+0.0320) | -49.246 (-0.0060) | 44.093 (+0.0000) | 1.1499 (+0.0003) | 0.15299 (+0.0000) | 51 |
+| late window: 236 to 240 ns | 0.6727 (+0.0001) | -77.212 (+0.0070) | -49.237 (+0.0030) | 44.093 (+0.0000) | 1.1495 (-0.0001) | 0.15253 (-0.0004) | 83 | The chip bench keeps its 12-period bursts, because
 its TX loss at tt agreed with the tx bench's steady state within 0.002 dB on
 the schematic stacks; the extracted figures are compared in the README.
 
