@@ -54,11 +54,11 @@ operating point, at the steady state recorded under Convergence below.
 | tx_il | tx.il_db | at most 1.4 dB | 0.673 | 0.768 | 0.609 | extracted |
 | rx_il | rx.il_db | at most 1.8 dB | 1.087 | 1.251 | 0.951 | extracted |
 | isolation | tx.iso_db | at least 25 dB | 44.1 | 43.0 | 44.6 | extracted |
-| hd3 | tx.hd3_dbc | at most -40 dBc | -77.0 | -72.8 | -81.3 | extracted |
+| hd3 | tx.hd3_dbc | at most -40 dBc | -77.2 | -73.2 | -81.4 | extracted |
 | stress_vds | stress.vds_v | at most 1.4 V | 0.907 | 0.903 | 0.911 | extracted |
 | stress_gate | stress.vgate_v | at most 2.6 V | 2.454 | 2.465 | 2.454 | extracted |
 | stress_vds_mismatch | stress.vds_v | at most 1.4 V | 0.907 to 0.907 |  |  | extracted |
-| junctions | tx.junction_margin_v | at least 0 V | 0.146 | 0.108 | 0.184 | extracted |
+| junctions | tx.junction_margin_v | at least 0 V | 0.153 | 0.119 | 0.188 | extracted |
 | junctions_vswr | stress.junction_margin_v | at least 0 V | 0.175 | 0.174 | 0.180 | extracted |
 | junctions_vswr_mismatch | stress.junction_margin_v | at least 0 V | 0.166 to 0.184 |  |  | extracted |
 | settle | chip.settle_us | at most 5 us | 3.789 | 4.603 | 3.012 | extracted |
@@ -75,11 +75,11 @@ operating point, at the steady state recorded under Convergence below.
 | tx_il_stretch | tx.il_db | at most 1 dB (stretch) | 0.673 | 0.768 | 0.609 | extracted |
 | p01db_stretch | comp.p01db_dbm | at least 20 dBm (stretch) | 21.0 | 20.1 | 21.7 | model |
 | shunt_lead | chip.shunt_ns | at least 0 ns | 292.1 | 177.3 | 293.7 | extracted |
-| off_margin | tx.off_margin_v | at least 0 V | 1.114 | 0.945 | 1.276 | extracted |
-| on_forward | tx.on_forward_v | at most 0.1 V | -0.146 | -0.108 | -0.184 | extracted |
+| off_margin | tx.off_margin_v | at least 0 V | 1.150 | 1.001 | 1.295 | extracted |
+| on_forward | tx.on_forward_v | at most 0.1 V | -0.153 | -0.119 | -0.188 | extracted |
 | stress_off_margin | stress.off_margin_v | at least 0 V | 0.988 | 1.024 | 0.941 | extracted |
 | stress_on_forward | stress.on_forward_v | at most 0.1 V | -0.175 | -0.174 | -0.180 | extracted |
-| harmonics_50ohm | tx.harmonic_dbm | at most -30 dBm | -49.1 | -48.2 | -49.4 | extracted |
+| harmonics_50ohm | tx.harmonic_dbm | at most -30 dBm | -49.2 | -48.5 | -49.4 | extracted |
 | harmonics_vswr3 | stress.harmonic_dbm | at most -30 dBm | -44.2 to -43.5 | -43.9 to -43.4 | -43.6 to -43.4 | extracted |
 | stress10_vds | stress10.vds_v | at most 1.4 V | 0.103 to 1.117 | 0.102 to 1.113 | 0.104 to 1.121 | extracted |
 | stress10_gate | stress10.vgate_v | at most 2.6 V | 2.034 to 2.563 | 2.035 to 2.577 | 2.034 to 2.562 | extracted |
@@ -366,32 +366,32 @@ when it had a core to itself. Every run stays under the 600 s budget.
 
 | Bench | One run (s) | Runs in CI |
 |---|---|---|
-| tx | 39 to 46 | 3 |
+| tx | 44 to 49 | 3 |
 | rx | about 1 | 3, and 3 more for the RX driver fault |
-| match | about 2 | 3 |
-| stress (four phases) | 88 to 104 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
-| stress10 (one phase) | 24 to 38 | 8 phases at 1.98 V and 8 at 1.62 V at each corner, 48 in all |
-| chip (94 us, every mode change and wake) | 334 to 354 | 3 |
-| idle, sleep with the clock running | 67 | 1 |
-| idle, isolate, RX and TX (each through its ready count) | 379 to 418 | 1 each |
-| shutdown | 70 to 85 | 3 |
-| model | 83 to 87 | 3 |
-| comp | 57 to 59 | 3 |
-| seq (both logic benches) | 83 | 1, and 2 more for the sequencer faults |
-| flow | 95 | 1 |
+| match | 1 to 2 | 3 |
+| stress (four phases) | 81 to 89 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
+| stress10 (one phase) | 22 to 27 | 8 phases at 1.98 V and 8 at 1.62 V at each corner, 48 in all |
+| chip (94 us, every mode change and wake) | 306 to 312 | 3 |
+| idle, sleep with the clock running | 64 | 1 |
+| idle, isolate, RX and TX (each through its ready count) | 344 to 373 | 1 each |
+| shutdown | 50 to 64 | 3 |
+| model | 85 to 88 | 3 |
+| comp | 48 to 52 | 3 |
+| seq (both logic benches) | 73 | 1, and 2 more for the sequencer faults |
+| flow | 86 | 1 |
 | lowbias_loop, lowbias_startup | 1 to 5 | 3 each |
 | stack_ron (each stack) | about 1 | 3 each |
 
-The whole CI (.ci/run) took 1339 s from that clone. The unit tests took 63 s
+The whole CI (.ci/run) took 1195 s from that clone. The unit tests took 70 s
 (about 60 s of it the clean-clone `make table` test), signoff/antsw.toml's spec
-check 788 s and its fault check 206 s, and the macro's configuration DRC 69 s
-and spec 46 s. The spec check is bound by the total CPU time of its runs over
+check 691 s and its fault check 184 s, and the macro's configuration DRC 62 s
+and spec 42 s. The spec check is bound by the total CPU time of its runs over
 the 8 cores rather than by one run. The chip and the three long idle runs take
-the most, and the 48 stress10 runs add about 1,400 s of one core, while the
-stress runs at their 10 ps settling step take about 600 s less than before.
+the most, and the 48 stress10 runs add about 1,200 s of one core, while the
+stress runs at their 10 ps settling step take about 800 s less than before.
 
 A second clean-clone CI run of the same commit, with nothing beside the clone
-(so the lock check read N/A), gave identical figures and took 1250 s. The idle
+(so the lock check read N/A), gave identical figures and took 1323 s. The idle
 runs are the nearest to the 600 s budget.
 
 ## Planted faults

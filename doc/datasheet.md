@@ -103,11 +103,11 @@ OpenROAD flow.
 | tx_il | tx.il_db | at most 1.4 dB | 0.673 | 0.768 | 0.609 | extracted |
 | rx_il | rx.il_db | at most 1.8 dB | 1.087 | 1.251 | 0.951 | extracted |
 | isolation | tx.iso_db | at least 25 dB | 44.1 | 43.0 | 44.6 | extracted |
-| hd3 | tx.hd3_dbc | at most -40 dBc | -77.0 | -72.8 | -81.3 | extracted |
+| hd3 | tx.hd3_dbc | at most -40 dBc | -77.2 | -73.2 | -81.4 | extracted |
 | stress_vds | stress.vds_v | at most 1.4 V | 0.907 | 0.903 | 0.911 | extracted |
 | stress_gate | stress.vgate_v | at most 2.6 V | 2.454 | 2.465 | 2.454 | extracted |
 | stress_vds_mismatch | stress.vds_v | at most 1.4 V | 0.907 to 0.907 |  |  | extracted |
-| junctions | tx.junction_margin_v | at least 0 V | 0.146 | 0.108 | 0.184 | extracted |
+| junctions | tx.junction_margin_v | at least 0 V | 0.153 | 0.119 | 0.188 | extracted |
 | junctions_vswr | stress.junction_margin_v | at least 0 V | 0.175 | 0.174 | 0.180 | extracted |
 | junctions_vswr_mismatch | stress.junction_margin_v | at least 0 V | 0.166 to 0.184 |  |  | extracted |
 | settle | chip.settle_us | at most 5 us | 3.789 | 4.603 | 3.012 | extracted |
@@ -124,11 +124,11 @@ OpenROAD flow.
 | tx_il_stretch | tx.il_db | at most 1 dB (stretch) | 0.673 | 0.768 | 0.609 | extracted |
 | p01db_stretch | comp.p01db_dbm | at least 20 dBm (stretch) | 21.0 | 20.1 | 21.7 | model |
 | shunt_lead | chip.shunt_ns | at least 0 ns | 292.1 | 177.3 | 293.7 | extracted |
-| off_margin | tx.off_margin_v | at least 0 V | 1.114 | 0.945 | 1.276 | extracted |
-| on_forward | tx.on_forward_v | at most 0.1 V | -0.146 | -0.108 | -0.184 | extracted |
+| off_margin | tx.off_margin_v | at least 0 V | 1.150 | 1.001 | 1.295 | extracted |
+| on_forward | tx.on_forward_v | at most 0.1 V | -0.153 | -0.119 | -0.188 | extracted |
 | stress_off_margin | stress.off_margin_v | at least 0 V | 0.988 | 1.024 | 0.941 | extracted |
 | stress_on_forward | stress.on_forward_v | at most 0.1 V | -0.175 | -0.174 | -0.180 | extracted |
-| harmonics_50ohm | tx.harmonic_dbm | at most -30 dBm | -49.1 | -48.2 | -49.4 | extracted |
+| harmonics_50ohm | tx.harmonic_dbm | at most -30 dBm | -49.2 | -48.5 | -49.4 | extracted |
 | harmonics_vswr3 | stress.harmonic_dbm | at most -30 dBm | -44.2 to -43.5 | -43.9 to -43.4 | -43.6 to -43.4 | extracted |
 | stress10_vds | stress10.vds_v | at most 1.4 V | 0.103 to 1.117 | 0.102 to 1.113 | 0.104 to 1.121 | extracted |
 | stress10_gate | stress10.vgate_v | at most 2.6 V | 2.034 to 2.563 | 2.035 to 2.577 | 2.034 to 2.562 | extracted |
@@ -323,10 +323,10 @@ harmonics_vswr3:
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | delivered, 50 Ohm (dBm) | 14.7 | 14.6 | 14.8 |
-| HD2, 50 Ohm (dBm) | -49.1 | -48.2 | -49.4 |
-| HD3, 50 Ohm (dBm) | -62.3 | -58.1 | -66.5 |
-| implied OIP2, 50 Ohm (dBm) | 72.5 | 71.5 | 72.9 |
-| implied OIP3, 50 Ohm (dBm) | 48.5 | 46.2 | 50.7 |
+| HD2, 50 Ohm (dBm) | -49.2 | -48.5 | -49.4 |
+| HD3, 50 Ohm (dBm) | -62.5 | -58.5 | -66.6 |
+| implied OIP2, 50 Ohm (dBm) | 72.7 | 71.8 | 73.0 |
+| implied OIP3, 50 Ohm (dBm) | 48.6 | 46.4 | 50.7 |
 | worst HD2, VSWR 3 (dBm) | -43.5 at 0 deg, 1.98 V | -43.4 at 0 deg, 1.98 V | -43.4 at 0 deg, 1.98 V |
 | worst HD3, VSWR 3 (dBm) | -54.2 at 0 deg, 1.62 V | -51.9 at 0 deg, 1.62 V | -56.2 at 0 deg, 1.62 V |
 <!-- END harmonics -->
