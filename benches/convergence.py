@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/convergence")
-POST = ("python3 benches/rfmeasure.py tx.txt --f0 900e6 --avail-dbm 15.4 "
-        "--out 'v(ant)' --iso 'v(rx)'")
 FIGURES = ["il_db", "hd3_dbc", "hd2_dbm", "harmonic_dbm", "iso_db", "off_margin_v",
            "on_forward_v", "junction_margin_v"]
 # "tx tt: il_db=..." or, with parameters, "idle tt mode=3.0: idd_ua=..."
@@ -76,42 +76,35 @@ def gear(deck):
     return deck.replace("\n.control\n", "\n.options method=gear\n\n.control\n", 1)
 
 
-# Each bench: its variants, the figures compared and the post command
+# The RF steady-state benches: the bench, half its step, a tenfold tighter
+# reltol and a window 120 ns later
+def steady_state(bench, step, half):
+    return [(bench, None, f"bench: 116 to 120 ns, {step}, 2 ps in the window, reltol 1e-5"),
+            (f"{bench}_half", half_step, f"half step: {half}, 1 ps in the window"),
+            (f"{bench}_reltol", tighter_reltol, "reltol 1e-6"),
+            (f"{bench}_late", late_window, "late window: 236 to 240 ns")]
+
+
+# Each bench: its variants, the figures compared, the record its deck writes
+# and whether a variant runs the bench's post command from signoff/antsw.toml
 BENCHES = {
     "tx": {
-        "variants": [
-            ("tx", None, "bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-5"),
-            ("tx_half", half_step, "half step: 2 ps, 1 ps in the window"),
-            ("tx_reltol", tighter_reltol, "reltol 1e-6"),
-            ("tx_late", late_window, "late window: 236 to 240 ns"),
-        ],
+        "variants": steady_state("tx", "4 ps", "2 ps"),
         "figures": FIGURES,
-        "post": POST,
         "record": "tx.txt",
+        "post": True,
     },
     "stress": {
-        "variants": [
-            ("stress", None, "bench: 116 to 120 ns, 10 ps, 2 ps in the window, reltol 1e-5"),
-            ("stress_half", half_step, "half step: 5 ps, 1 ps in the window"),
-            ("stress_reltol", tighter_reltol, "reltol 1e-6"),
-            ("stress_late", late_window, "late window: 236 to 240 ns"),
-        ],
+        "variants": steady_state("stress", "10 ps", "5 ps"),
         "figures": ["vds_v", "vgate_v", "junction_margin_v", "off_margin_v", "harmonic_dbm"],
-        "post": ("python3 benches/rfmeasure.py stress_0.txt stress_90.txt stress_180.txt "
-                 "stress_270.txt --f0 900e6 --avail-dbm 15.4 --out vr --current 'i(vload)'"),
         "record": "wrdata stress_",
+        "post": True,
     },
     "stress10": {
-        "variants": [
-            ("stress10", None, "bench: 116 to 120 ns, 10 ps, 2 ps in the window, reltol 1e-5"),
-            ("stress10_half", half_step, "half step: 5 ps, 1 ps in the window"),
-            ("stress10_reltol", tighter_reltol, "reltol 1e-6"),
-            ("stress10_late", late_window, "late window: 236 to 240 ns"),
-        ],
+        "variants": steady_state("stress10", "10 ps", "5 ps"),
         "figures": ["vds_v", "vgate_v", "junction_margin_v", "pout_dbm", "harmonic_dbm"],
-        "post": ("python3 benches/rfmeasure.py stress10.txt --f0 900e6 --avail-dbm 15.4 "
-                 "--out vr --current 'i(vload)'"),
         "record": "stress10.txt",
+        "post": True,
     },
     "chip": {
         "variants": [
@@ -121,8 +114,8 @@ BENCHES = {
             ("chip_long", wake_long_burst, "wake burst of 216 periods"),
         ],
         "figures": ["wake_junction_margin_v", "settle_us", "ready_margin_ns"],
-        "post": None,
         "record": "chip.txt",
+        "post": False,
     },
     "idle": {
         "variants": [
@@ -131,15 +124,24 @@ BENCHES = {
             ("idle_gear", gear, "gear integration"),
         ],
         "figures": ["idd_ua"],
-        "post": None,
         "record": "idd_ua",
+        "post": False,
     },
 }
+
+
+def post_of(bench):
+    config = tomllib.loads((ROOT / "signoff/antsw.toml").read_text())
+    for entry in config.get("bench", []):
+        if entry["name"] == bench:
+            return entry.get("post")
+    raise VariantError(f"signoff/antsw.toml has no bench {bench}")
 
 
 def write_variants(bench):
     (ROOT / FOLDER).mkdir(parents=True, exist_ok=True)
     deck = (ROOT / f"benches/{bench}.sp").read_text()
+    post = post_of(bench) if BENCHES[bench]["post"] else None
     lines = ['include = "signoff/antsw.toml"', ""]
     for name, change, _ in BENCHES[bench]["variants"]:
         if change is None:
@@ -148,8 +150,8 @@ def write_variants(bench):
             raise VariantError(f"benches/{bench}.sp has no record or control section")
         (ROOT / FOLDER / f"{name}.sp").write_text(change(deck))
         lines += ["[[bench]]", f'name = "{name}"', f'deck = "{FOLDER}/{name}.sp"']
-        if BENCHES[bench]["post"]:
-            lines.append(f'post = "{BENCHES[bench]["post"]}"')
+        if post:
+            lines.append(f"post = {json.dumps(post)}")
         lines += ["minutes = 60", ""]
     config = ROOT / FOLDER / f"{bench}.toml"
     config.write_text("\n".join(lines))
