@@ -44,8 +44,10 @@ samples of clk agree, and the first bias edge follows within 5 cycles
 that turns off falls at once. The series gate that turns on rises 8 cycles
 (308 ns) later. The shunt turns on with the change into TX and turns off
 8 cycles after TX ends, so it conducts before and after TX. sleep and rst_n
-turn every stack off at once without a clock. Leaving them is an ordinary
-mode change into the mode that the pins ask for, with no wake count.
+turn every stack off at once without a clock. Hold rst_n low, or sleep high,
+while VDD ramps and until clk runs. The sequencer has no power-on reset, and
+an unreset state can hold both series stacks on. Leaving reset or sleep is an
+ordinary mode change into the mode that the pins ask for, with no wake count.
 
 ready rises 127 cycles (4.88 us) after the first bias edge of the last mode
 change, after every gate, drain-source, body, deep n-well and low bias node
