@@ -53,6 +53,7 @@ rpace pace 0 1k
 + v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.xtx.g1) v(xdut.xtx.g2) v(xdut.xtx.g3) v(xdut.tx_b1) v(xdut.tx_b2) v(xdut.tx_b3) v(xdut.tx_dnw)
 + v(xdut.xrx.n1) v(xdut.xrx.n2) v(xdut.xrx.n3) v(xdut.xrx.n4) v(xdut.xrx.g1) v(xdut.xrx.g2) v(xdut.xrx.g3) v(xdut.rx_b1) v(xdut.rx_b2) v(xdut.rx_b3) v(xdut.rx_dnw)
 + v(xdut.xsh.n1) v(xdut.xsh.n2) v(xdut.xsh.n3) v(xdut.xsh.n4) v(xdut.xsh.g1) v(xdut.xsh.g2) v(xdut.xsh.g3) v(xdut.sh_b1) v(xdut.sh_b2) v(xdut.sh_b3) v(xdut.sh_dnw)
++ v(vdd) v(xdut.txg) v(xdut.txb) v(xdut.rxg) v(xdut.rxb) v(xdut.shg) v(xdut.shb) v(xdut.bias_low)
 
 .control
 let vds = 0
@@ -60,6 +61,7 @@ let vgate = 0
 let junction_margin = 100
 let off_margin = 100
 let on_forward = -100
+let driver_margin = 100
 foreach phase 0 90 180 270
   if $phase = 0
     alterparam rload=150
@@ -150,6 +152,24 @@ foreach phase 0 90 180 270
       end
     end
   end
+  * DRIVER OUTPUTS
+  * Each line's output PMOS drain to its n-well at vdd and output NMOS drain to
+  * the substrate, as reverse bias. The low bias line carries the drains of the
+  * sink and the keep-alive, so it counts the same two junctions.
+  foreach line txg txb rxg rxb shg shb bias_low
+    let level = v(xdut.{$line})
+    let least = vecmin(v(vdd) - level)
+    if least lt driver_margin
+      let driver_margin = least
+      set driver_at = "{$line} to vdd at {$phase} degrees"
+    end
+    let least = vecmin(level)
+    if least lt driver_margin
+      let driver_margin = least
+      set driver_at = "{$line} to substrate at {$phase} degrees"
+    end
+  end
+
   * RECORD FOR THE HARMONICS DELIVERED
   * The load resistor's voltage is in phase with its current (see rfmeasure.py)
   let vr = v(load_r) - v(load_l)
@@ -164,5 +184,7 @@ echo "vgate_v = $&vgate"
 echo "junction_margin_v = $&junction_margin"
 echo "off_margin_v = $&off_margin"
 echo "on_forward_v = $&on_forward"
+echo "worst driver junction: $driver_at"
+echo "driver_margin_v = $&driver_margin"
 .endc
 .end
