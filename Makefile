@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := tx_stack rx_stack shunt_stack driver lowbias
+LEAVES := tx_stack rx_stack shunt_stack driver lowbias line_filters
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout merged macro-png test clean
@@ -24,7 +24,7 @@ build/netlist:
 # One Magic run for each stack; see layout/stacks.tcl for why.
 STACKS := tx_stack rx_stack shunt_stack
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := driver lowbias
+DRAWN := driver lowbias line_filters
 layout: $(STACKS:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.gds)
 
 # Magic loads a cell from disk before drawing it, so a stale unit of an earlier

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/convergence")
 FIGURES = ["il_db", "hd3_dbc", "hd2_dbm", "harmonic_dbm", "iso_db", "off_margin_v",
-           "on_forward_v", "junction_margin_v"]
+           "on_forward_v", "junction_margin_v", "driver_margin_v"]
 # "tx tt: il_db=..." or, with parameters, "idle tt mode=3.0: idd_ua=..."
 SUMMARY = re.compile(r"^(\w+) (\w+)(?: [\w.=]+)*: (.*)$")
 
@@ -96,7 +96,8 @@ BENCHES = {
     },
     "stress": {
         "variants": steady_state("stress", "10 ps", "5 ps"),
-        "figures": ["vds_v", "vgate_v", "junction_margin_v", "off_margin_v", "harmonic_dbm"],
+        "figures": ["vds_v", "vgate_v", "junction_margin_v", "off_margin_v", "driver_margin_v",
+                    "harmonic_dbm"],
         "record": "wrdata stress_",
         "post": True,
     },
@@ -172,13 +173,27 @@ def start(name, config, corner, bench, at):
     return process, log
 
 
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
 def figures_of(name, corner):
+    """Figures of one run as its deck and post command printed them.
+
+    signoff's summary line shortens a long list ("and 1 more"), so the run
+    folder's logs are read; the summary line only names the run."""
     text = (ROOT / FOLDER / f"{name}.log").read_text()
-    for line in text.splitlines():
-        match = SUMMARY.match(line)
-        if match and match[1] == name and match[2] == corner:
-            return dict(pair.split("=") for pair in match[3].split(", "))
-    return {}
+    if not any((match := SUMMARY.match(line)) and match[1] == name and match[2] == corner
+               for line in text.splitlines()):
+        return {}
+    figures = {}
+    for folder in sorted((ROOT / FOLDER / "runs" / name / "spec" / name).glob(f"{corner}*")):
+        for log in (folder / "run.log", folder / "post.log"):
+            if log.is_file():
+                for line in log.read_text().splitlines():
+                    match = FIGURE.match(line)
+                    if match:
+                        figures[match[1]] = match[2]
+    return figures
 
 
 def run_all(config, corner, jobs, bench, at):

@@ -45,7 +45,7 @@ rpace pace 0 1k
 + v(xdut.xtx.n1) v(xdut.xtx.n2) v(xdut.xtx.n3) v(xdut.xtx.n4) v(xdut.tx_b1) v(xdut.tx_b2) v(xdut.tx_b3) v(xdut.tx_dnw)
 + v(xdut.xrx.n1) v(xdut.xrx.n2) v(xdut.xrx.n3) v(xdut.xrx.n4) v(xdut.rx_b1) v(xdut.rx_b2) v(xdut.rx_b3) v(xdut.rx_dnw)
 + v(xdut.xsh.n1) v(xdut.xsh.n2) v(xdut.xsh.n3) v(xdut.xsh.n4) v(xdut.sh_b1) v(xdut.sh_b2) v(xdut.sh_b3) v(xdut.sh_dnw)
-+ v(vdd) v(xdut.txg) v(xdut.txb) v(xdut.rxg) v(xdut.rxb) v(xdut.shg) v(xdut.shb) v(xdut.bias_low)
++ v(vdd) v(xdut.txg_drive) v(xdut.txb) v(xdut.rxg_drive) v(xdut.rxb_drive) v(xdut.shg_drive) v(xdut.shb) v(xdut.bias_low)
 
 .control
 * the record starts just before the measured window
@@ -103,7 +103,7 @@ echo "on_forward_v = $&on_forward"
 * the substrate, as reverse bias. The low bias line carries the drains of the
 * sink and the keep-alive, so it counts the same two junctions.
 let driver_margin = 100
-foreach line txg txb rxg rxb shg shb bias_low
+foreach line txg_drive txb rxg_drive rxb_drive shg_drive shb bias_low
   let level = v(xdut.{$line})
   let least = vecmin(v(vdd) - level)
   if least lt driver_margin

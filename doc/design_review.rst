@@ -8,7 +8,8 @@ run that now covers it. Figures quoted here name their run. Rows 1 to 11 quote
 schematic figures from before the stacks were drawn; rows 12 to 21 quote the
 extracted stacks unless they say otherwise. Rows 22 to 43 come from the
 reviews of the work planned beyond the specification and quote the drawn
-macro, and a row whose part is not built yet says so.
+macro, and a row whose part is not built yet says so. Row 44 is a fault
+found later on the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -379,3 +380,9 @@ macro, and a row whose part is not built yet says so.
      - blocks the README's main command
      - Every target builds what its run needs.
      - tests/test_make_table.py, which runs make table in a clean clone.
+   * - 44
+     - Driver output drain junctions were unmeasured; the TX gate driver's
+       went 61 mV forward at 14 dBm.
+     - breaks reverse bias
+     - RC line filters on the lines held at a rail; 1 to 4 mV forward remain.
+     - driver_junctions and driver_junctions_vswr, pending.

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Subcells are read as GDS and written back unchanged, so the kit cells of the
 # sequencer and the stacks' resistor markers keep their layers.
 gds readonly true
-foreach cell {tx_stack rx_stack shunt_stack driver lowbias} {
+foreach cell {tx_stack rx_stack shunt_stack driver lowbias line_filters} {
     gds read $cell.gds
 }
 gds read $env(SEQUENCER_GDS)
@@ -195,7 +195,11 @@ foreach net {rx_gate rx_bias sh_gate sh_bias} {
 
 # DRIVERS
 # One row, 4 um apart, in the sequencer's output order. Pads outside each
-# cell take its in, out and low pins (met2) up to metal3.
+# cell take its in, out and low pins (met2) up to metal3. The outputs of the
+# lines with a filter go to the filter instead of their strip line: up to a
+# metal4 track of their own in the row, ordered so that the tracks and the
+# risers to the filter never cross.
+array set filtered {rx_bias {rxb 2.0} tx_gate {txg 3.2} rx_gate {rxg 5.8} sh_gate {shg 7.2}}
 set driver_w 11.59
 set pitch [expr {$driver_w + 4.0}]
 set drivers {tx_gate tx_bias rx_gate rx_bias sh_gate sh_bias}
@@ -214,8 +218,11 @@ foreach net $drivers {
     set xo [expr {$x + $driver_w + 0.6}]
     rect m2 [expr {$xo - 0.9}] [expr {$y + 4.3}] $xo [expr {$y + 4.6}]
     via via2 m2 m3 [expr {$xo - 0.2}] [expr {$y + 4.25}] [expr {$xo + 0.2}] [expr {$y + 4.65}]
-    drop_to $xo [expr {$y + 4.45}] $strip($net)
-    set reach($net,driver) $xo
+    set output($net) $xo
+    if {![info exists filtered($net)]} {
+        drop_to $xo [expr {$y + 4.45}] $strip($net)
+        set reach($net,driver) $xo
+    }
 
     set low_net [expr {$net eq "tx_bias" || $net eq "sh_bias" ? "low" : "vss"}]
     set xl [expr {$x + $driver_w + 1.9}]
@@ -334,14 +341,50 @@ rect m3 [expr {$x - 0.4}] [expr {$ylow - 0.2}] [expr {$lb_x0 + 1.0}] [expr {$ylo
 drop_to $x $ylow $strip(low)
 lappend reach(low,driver) $x
 
+# LINE FILTERS
+# Above the low bias, right end against the guard ring, with their ports on
+# the bottom edge over the free column between the low bias and the ring
+set filters_x1 [expr {$g_x0 - 1.5}]
+load line_filters
+select top cell
+set filters_w [expr {([lindex [box values] 2] - [lindex [box values] 0]) / 200.0}]
+load antsw_macro
+lassign [place_ll line_filters "" [expr {$filters_x1 - $filters_w}] [expr {$lb_y1 + 1.3}]] lf_x0 lf_y0 lf_x1 lf_y1
+
+# driver outputs: metal3 from the pad to the row track, metal4 to below the
+# drive port, then down to its metal2
+foreach net [array names filtered] {
+    lassign $filtered($net) section dy
+    set yt [expr {$row_y0 + $dy}]
+    set xo $output($net)
+    set yp [expr {$row_y0 + 4.45}]
+    rect m3 [expr {$xo - 0.4}] [expr {min($yt, $yp) - 0.4}] [expr {$xo + 0.4}] [expr {max($yt, $yp) + 0.4}]
+    via via3 m3 m4 [expr {$xo - 0.2}] [expr {$yt - 0.2}] [expr {$xo + 0.2}] [expr {$yt + 0.2}]
+    lassign [to_macro line_filters {*}[label_at line_filters ${section}_in]] xd
+    set ytop [expr {$lf_y0 - 1.2}]
+    rect m4 [expr {$xd - 0.3}] [expr {$yt - 0.3}] [expr {$xo + 0.3}] [expr {$yt + 0.3}]
+    rect m4 [expr {$xd - 0.3}] [expr {$yt - 0.3}] [expr {$xd + 0.3}] [expr {$ytop + 0.3}]
+    via via3 m3 m4 [expr {$xd - 0.2}] [expr {$ytop - 0.2}] [expr {$xd + 0.2}] [expr {$ytop + 0.2}]
+    via via2 m2 m3 [expr {$xd - 0.2}] [expr {$ytop - 0.2}] [expr {$xd + 0.2}] [expr {$ytop + 0.2}]
+    rect m2 [expr {$xd - 0.3}] [expr {$ytop - 0.3}] [expr {$xd + 0.3}] [expr {$lf_y0 + 0.5}]
+
+    # the line, down to its strip line
+    lassign [to_macro line_filters {*}[label_at line_filters $section]] xl
+    drop_to $xl [expr {$lf_y0 + 0.2}] $strip($net)
+    set reach($net,driver) $xl
+}
+lassign [to_macro line_filters {*}[label_at line_filters vss]] xv
+drop_to $xv [expr {$lf_y0 + 0.2}] $strip(vss)
+lappend reach(vss,driver) $xv
+
 # Enable from the sequencer's first output: a track below the sequencer, up
-# the free column between the low bias and the guard ring, and over the low
-# bias's top edge to its en pin
+# inside the guard ring left of the sequencer, along the top over the line
+# filters and down over the low bias's top edge to its en pin
 lassign [to_macro antsw_seq {*}[label_at antsw_seq low_en]] xp
 lassign [to_macro lowbias {*}[label_at lowbias en]] xe ye
 set en_track [expr {$row_y0 + 9.2 + 1.5 + 1.0 * [llength $drivers]}]
-set en_column [expr {($lb_x1 + $g_x0) / 2.0}]
-set over [expr {$lb_y1 + 2.0}]
+set en_column [expr {$row_x0 - 3.0}]
+set over [expr {($lf_y1 + $height - 5.0) / 2.0}]
 rect m2 [expr {$xp - 0.15}] [expr {$en_track - 0.2}] [expr {$xp + 0.15}] $seq_y0
 rect m2 [expr {$xp - 0.07}] $seq_y0 [expr {$xp + 0.07}] [expr {$seq_y0 + 0.6}]
 rect via2 [expr {$xp - 0.14}] [expr {$en_track - 0.14}] [expr {$xp + 0.14}] [expr {$en_track + 0.14}]

@@ -17,12 +17,19 @@
 * sensed at the instance; the sense pin is separate for the loop-gain bench.
 * low_en low (sleep) turns the low bias off and holds bias_low at vss.
 xlow vdd vss bias_low bias_low low_en lowbias
-xdrv_txg tx_gate txg vdd vss vss driver
+xdrv_txg tx_gate txg_drive vdd vss vss driver
 xdrv_txb tx_bias txb vdd vss bias_low driver
-xdrv_rxg rx_gate rxg vdd vss vss driver
-xdrv_rxb rx_bias rxb vdd vss vss driver
-xdrv_shg sh_gate shg vdd vss vss driver
+xdrv_rxg rx_gate rxg_drive vdd vss vss driver
+xdrv_rxb rx_bias rxb_drive vdd vss vss driver
+xdrv_shg sh_gate shg_drive vdd vss vss driver
 xdrv_shb sh_bias shb vdd vss bias_low driver
+
+* LINE FILTERS
+* The lines that rest at a rail in TX carry RF from the stacks, and a driver
+* holding a rail has its output drain junction at zero bias. Each reaches its
+* driver through a series resistor with a capacitor to vss on the line side.
+* The TX and shunt bias lines rest on the low bias and need none.
+xfilt rxb_drive rxb txg_drive txg rxg_drive rxg shg_drive shg vss line_filters
 
 * STACKS
 xtx tx_a ant_t txg txb vdd vss tx_b1 tx_b2 tx_b3 tx_dnw tx_stack

@@ -10,9 +10,9 @@ T {M3, M4: ad, as, pd and ps of the drawn fingers (layout/driver.tcl):
 0.33 um between gates, 0.31 um at the outer source strips,
 rather than the symbol's 0.29 um per um of width} 480 -130 0 0 0.2 0.2 {}
 T {OUTPUT INVERTER} 300 -200 0 0 0.3 0.3 {}
-T {At 14 dBm the on TX stack's gates push up to 0.53 mA of RF into the TX gate
-driver, so the output must stay under 180 Ohm to keep its drain junction within
-0.1 V of forward: 28 um pull-up (about 150 Ohm at slow), 12 um pull-down.
+T {28 um pull-up (about 150 Ohm at slow), 12 um pull-down. The line filters divide
+the stacks' RF at the line by their resistor over this output resistance, and
+are sized for 180 Ohm at most.
 The pull-down returns to low: VSS on gate lines, the low bias on bias lines} 300 -170 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -100 0 0 {name=p1 lab=in}
 C {opin.sym} -150 -60 0 0 {name=p2 lab=out}

@@ -11,8 +11,10 @@ without a negative rail. Inverter-chain drivers set the gate and bias lines,
 and a break-before-make sequencer in SystemVerilog orders their edges. The bias
 lines of the stacks that carry the TX swing return to a regulated level of
 about 0.2 V rather than ground, so that every junction of an on stack stays
-reverse-biased at full swing. The stacks, the driver and the low bias are
-drawn in Magic, every bench simulates their extracted netlists, and
+reverse-biased at full swing. The gate lines and the RX bias line, which rest
+at a rail, reach their drivers through RC line filters that keep the stacks'
+RF off the drivers' output junctions. The stacks, the driver, the low bias and
+the line filters are drawn in Magic, every bench simulates their extracted netlists, and
 antsw_macro assembles them with the sequencer's routed layout into one hard
 macro with its LEF. Sleep is a shutdown in which every stack and the low bias
 are off, and a ready output tells the PA when the switch has settled after a
@@ -27,6 +29,7 @@ mode change or a wake.
 
    tx_en rx_en sleep --> synchroniser --> sequencer (clk, rst_n) --> 6 drivers
    drivers --> gate lines (10 kOhm to each gate), bias lines (20 kOhm to each drain and source)
+   line filters (series R, C to VSS) between the drivers and the gate lines and the RX bias line
    lowbias (about 0.2 V) --> pull-down of the TX and shunt bias drivers
 ```
 
@@ -35,8 +38,8 @@ mode change or a wake.
 Figures from the last clean-clone CI run (`signoff run signoff/antsw.toml`,
 its spec/values.csv), written into this table and the datasheet's by
 doc/results_table.py. Every analog leaf is its extracted layout: the stacks
-with their parallel fingers merged, the drivers and the low bias as signoff
-extracts them. The sequencer runs as RTL through d_cosim in the chip bench,
+with their parallel fingers merged, the drivers, the low bias and the line
+filters as signoff extracts them. The sequencer runs as RTL through d_cosim in the chip bench,
 and in the idle bench as the flow's routed netlist with its kit cells
 extracted and its clock nets' capacitance. The RF straps of the macro enter
 the top assembly as lumped resistors and capacitors (Layout). Corners are tt
@@ -187,7 +190,9 @@ The model bench (`benches/model.py model`) takes every parameter at the corner
 from .op, .ac and short transient block runs of the extracted stacks with
 their drivers, low bias and well diodes, runs the extracted TX path at 14 dBm
 in the same bench, then runs the model in Icarus with the same tone and prints
-il_error_db. The power limit is the ANT voltage at which the first junction of
+il_error_db. Its block runs and TX path take the drivers without the line
+filters, which add 0.003 dB to the tx bench's TX loss at tt and about 27 ns
+to a gate line's time constant, and the model leaves both out. The power limit is the ANT voltage at which the first junction of
 any stack in TX mode loses its reverse bias, from the stacks' DC levels and
 their transfers from ANT at 900 MHz. The comp bench sweeps the model in power
 for p01db_stretch. The transistor power sweep (`make power-sweep`,
@@ -285,9 +290,10 @@ bench simulates and the macro's LVS netlist takes without the capacitors.
 `make convergence` reruns tx at tt with half the step, a tenfold tighter reltol
 and a window 120 ns later. The tx bench runs at reltol 1e-5, because on the
 drawn macro its junction figures still moved by 6.5 mV from 1e-3 to 1e-4. At
-1e-5 the target moves IL by at most 0.0001 dB, HD2 and HD3 by at most
-0.03 dB and every junction figure by at most 0.4 mV (the tables of this run
-and the earlier ones are in doc/failures.md). Most of the spread seen before came from the
+1e-5 the target moves IL by at most 0.0002 dB, HD2 and HD3 by at most
+0.02 dB, every stack junction figure by at most 2.5 mV and driver_margin_v by
+at most 3 uV (the tables of this run and the earlier ones are in
+doc/failures.md). Most of the spread seen before came from the
 kit's pw2dn card, whose series resistance ngspice scales to about 1 pOhm. The
 top assembly therefore uses the kit's noresistor variant of that card, with
 the corner's capacitance parameters.
@@ -335,6 +341,18 @@ by at most 0.02 dB:
 | reltol 1e-6 | 1.1261 (+0.0000) | 2.1975 (+0.0000) | 0.077373 (-0.0000) | 10.285 (+0.0000) | -43.096 (-0.0100) | 49 |
 | late window: 236 to 240 ns | 1.126 (-0.0001) | 2.1975 (+0.0000) | 0.076701 (-0.0007) | 10.285 (+0.0000) | -43.083 (+0.0030) | 55 |
 
+The driver junctions of the stress bench are at their worst at fast and
+1.62 V, where the same reruns moved driver_margin_v by under 1 uV and the
+harmonics by at most 0.03 dB (`python3 benches/convergence.py --bench stress
+--corner fast --at vdd=1.62 --jobs 4`):
+
+| Run | vds_v | vgate_v | junction_margin_v | off_margin_v | driver_margin_v | harmonic_dbm | CPU s |
+|---|---|---|---|---|---|---|---|
+| bench: 116 to 120 ns, 10 ps, 2 ps in the window, reltol 1e-5 | 0.916907 | 2.09276 | 0.123977 | 0.591058 | -0.00344282 | -43.6192 | 256 |
+| half step: 5 ps, 1 ps in the window | 0.916909 (+0.0000) | 2.09276 (+0.0000) | 0.123993 (+0.0000) | 0.591301 (+0.0002) | -0.00344284 (-0.0000) | -43.6466 (-0.0274) | 381 |
+| reltol 1e-6 | 0.916866 (-0.0000) | 2.09277 (+0.0000) | 0.12404 (+0.0001) | 0.592378 (+0.0013) | -0.00344291 (-0.0000) | -43.6398 (-0.0206) | 345 |
+| late window: 236 to 240 ns | 0.91687 (-0.0000) | 2.09288 (+0.0001) | 0.123652 (-0.0003) | 0.590995 (-0.0001) | -0.0034427 (+0.0000) | -43.6143 (+0.0049) | 322 |
+
 The chip bench keeps reltol 1e-3, under which its record above moves by at
 most 1.4 mV. The power sweep runs the tx bench, now at reltol 1e-5, up to
 22 dBm, where the same drift had set its limits 0.65 dB (tt) and 1.14 dB
@@ -381,6 +399,7 @@ when it had a core to itself. Every run stays under the 600 s budget.
 | flow | 86 | 1 |
 | lowbias_loop, lowbias_startup | 1 to 5 | 3 each |
 | stack_ron (each stack) | about 1 | 3 each |
+| line_filters | about 1 | 3 |
 
 The whole CI (.ci/run) took 1195 s from that clone. The unit tests took 70 s
 (about 60 s of it the clean-clone `make table` test), signoff/antsw.toml's spec
@@ -491,6 +510,26 @@ of the three gate drivers, whose 28 um pull-up is off and leaks while its
 output is low, 0.05 uA in each bias driver and 0.015 uA in the whole
 sequencer. The case stands in signoff/pending.
 
+The line filters were run at the same four crossings on the drawn macro
+(`signoff sim` of line_filters, tx, stress at 1.62 and 1.98 V with no
+mismatch samples, chip, and stress10 at the open VSWR 10 point, all leaves
+extracted), and shutdown again at both hot corners:
+
+| Crossing | tx driver_margin_v | stress driver_margin_v, worse supply | chip settle_us | ready_margin_ns | dead_ns | shunt_ns | filter transfer, gate / bias (Ohm) |
+|---|---|---|---|---|---|---|---|
+| ss, -20 C | -0.0014 | -0.0022 | 4.36 | 646 | 208 | 200 | 0.93 / 9.7 |
+| ff, 85 C, 1.62 V | -0.0020 | -0.0032 | 3.00 | 2007 | 233 | 220 | 1.38 / 14.3 |
+| ss, res and cap low | -0.0026 | -0.0040 | 2.85 | 2161 | 236 | 224 | 1.47 / 14.4 |
+| ff, res and cap high | -0.0009 | -0.0017 | 4.73 | 280 | 188 | 190 | 0.87 / 9.6 |
+
+Every row that held before still held, and the chip bench's least margins
+grew (settle 4.73 us and ready 280 ns after the last node with ff devices
+and high passives, against 4.79 us and 217 ns). The driver junctions are
+forward at every crossing, by 4.0 mV at most, as at the corners. The open
+VSWR 10 point (ff devices, high passives, -20 C, 1.62 V, 0 degrees) gave
+-0.056 V against -0.054 V before, and sleep drew 2.07 uA at 1.62 V and
+4.22 uA at 1.98 V with fast devices hot, as before.
+
 ## Layout
 
 layout/stacks.tcl draws the three stacks in Magic from the kit's device
@@ -559,11 +598,39 @@ the last CI run, extracted):
 |---|---|---|---|---|---|
 | driver | 107 | 11.6 x 9.2 | driver_rout, worse output resistance | 123 / 156 / 101 Ohm | at most 180 Ohm |
 | lowbias | 12,981 | 252.0 x 51.5 | lowbias_lumped_stability, phase margin into both bias lines' lumped load and no load | 64.6 / 51.8 / 58.5 deg | at least 45 deg |
+| line_filters | 6,861 | 242.4 x 28.3 | gate_filter_transfer, RF at a gate line's drive port per mA into the line, 900 MHz | 1.11 / 0.88 / 1.45 Ohm | at most 2 Ohm |
+| | | | bias_filter_transfer, the same for the RX bias line | 11.6 / 9.4 / 14.6 Ohm | at most 20 Ohm |
 
-The driver's bound keeps the TX gate driver's drain junction within 0.1 V of
-forward at 14 dBm, where the on TX stack's gates push up to 0.53 mA of RF into
-it (doc/failures.md). The dummies tie every terminal to one supply, and LVS
-drops them.
+The dummies tie every terminal to one supply, and LVS drops them.
+
+### Line filters
+
+The on TX stack's gates follow the RF swing and push about 0.5 mA of RF
+through their 10 kOhm resistors into the TX gate line, and the off RX stack
+feeds its gate and bias lines. A line that rests at a rail carries no DC
+current, so its driver's drain sits at the rail with its junction at zero
+bias, and the line's RF rides it forward. Each such line (TX, RX and shunt
+gate, RX bias) therefore reaches its driver through a series res_high_po
+with a MIM capacitor to VSS on the line side (xschem/line_filters.sch), so
+the driver's drain sees the line's RF divided by the resistor over the
+driver's output resistance. The gate lines take 20 kOhm and 1.35 pF. The RX
+bias line takes 0.5 kOhm and 3.8 pF, because every kOhm there slows the RX
+stack's end nodes by about 0.4 us at slow. The TX and shunt bias lines rest
+on the low bias, about 0.2 V above their drivers' substrate, and need none.
+
+layout/line_filters.tcl draws the four sections as one strip: the capacitors
+side by side on one VSS bottom-plate sheet, their top plates up to a met4
+channel along the top edge, and the four resistors at the right end, where
+every port sits on the bottom edge (drive side met2, line and VSS met3). The
+driver_rout bound of 180 Ohm is the driver that its rows assume.
+
+On the drawn macro (last CI run, extracted) the RX bias line's driver drain
+rides 1.3 to 1.9 mV over VDD in tx and up to 3.4 mV at VSWR 3, and sets
+driver_margin_v at every corner. At tt the TX gate line's drain stays within
+0.39 mV of VDD and the RX gate line's within 0.10 mV of VSS. Those are forward
+peaks, so the rows driver_junctions and driver_junctions_vswr stay unmet and
+open: a filter divides the RF at a rail-held drain but cannot bring its
+junction off zero bias (doc/failures.md).
 
 ### The hard macro
 
@@ -578,7 +645,11 @@ from met4 lines. The RX stack's and the shunt's lines run in a 15 um channel
 between them and up a column beside ANT, the TX stack's straight down from a
 strip of met4 lines under the digital region. The digital region, above the
 TX stack, holds the low bias, the six drivers in one row and the sequencer
-above them, the drivers and the sequencer inside a VSS guard ring. A VSS ring
+above them, the drivers and the sequencer inside a VSS guard ring, and the
+line filters above the low bias. The four filtered driver outputs leave the
+row on met4 tracks of their own and rise in the free column between the low
+bias and the guard ring to the filters' drive ports, and the filtered lines
+drop from there to the strip. A VSS ring
 (outside) and a VDD ring (inside) go round the macro, met4 along the top and
 bottom and met3 up the sides, so the met3 RF pins and the met2 digital pins
 pass under them. Magic writes the GDS and the LEF (every layer outside the pins
@@ -610,9 +681,9 @@ gate capacitors were added). The LVS netlist comes from
 spice/antsw.spice through layout/macro_netlist.py, which shorts the lumped
 wiring resistors, drops the well diodes and the strap and clock-net
 capacitors, and adds the routed sequencer, so the two cannot drift. The
-sequencer's low_en output runs below the sequencer to a free column left of
-the guard ring and over the low bias's top edge to its en pin, and ready runs
-up to the top edge with the inputs.
+sequencer's low_en output runs below the sequencer, up inside the guard ring
+on its left, along the top over the line filters and down to the low bias's
+en pin, and ready runs up to the top edge with the inputs.
 antsw_macro is not listed in signoff/antsw.toml, which simulates the leaves
 from their own layouts.
 
@@ -645,8 +716,14 @@ reverse bias, and the TX stack's 3 pF body bootstrap capacitors keep the
 bodies following the swing. The RX series stack sits at 0 V when on, because
 it only carries received signals. An off stack has its drains and sources at
 VDD. The rows junctions, junctions_vswr and junctions_vswr_mismatch hold the
-least reverse bias of every junction (drain and source to p-well, p-well to
-deep n-well, deep n-well to substrate) over the RF cycle at 0 V or more.
+least reverse bias of every stack junction (drain and source to p-well,
+p-well to deep n-well, deep n-well to substrate) over the RF cycle at 0 V or
+more. The project rows driver_junctions (tx) and driver_junctions_vswr
+(stress at 1.62 and 1.98 V) do the same for the drivers' output drains (PMOS
+drain to its VDD n-well, NMOS drain to the substrate) and the low bias line.
+They are not met: a driver that holds a gate line or the RX bias line at a
+rail keeps its drain junction at zero bias, and the RF left on it after the
+line filters puts it 1 to 4 mV forward on its peaks (Line filters).
 
 The low bias (xschem/lowbias.sch) is a divider reference under an lvt PMOS
 diode, a PMOS-input error amplifier and an NMOS sink that takes the end nodes'
@@ -727,9 +804,9 @@ macro's met3 joins to its pins, because extraction is capacitance only.
 
 | Path | Content |
 |---|---|
-| xschem/ | leaf schematics: tx_stack, rx_stack, shunt_stack, driver, lowbias |
-| layout/ | Magic Tcl scripts of the stacks, the driver, the low bias and the macro with their shared helpers, the finger merge of the stacks' extraction, the macro's LVS netlist writer, the strap capacitance reader and the macro picture |
-| spice/antsw.spice | top assembly of stacks, drivers, low bias, well diodes and the RF straps' resistance and capacitance |
+| xschem/ | leaf schematics: tx_stack, rx_stack, shunt_stack, driver, lowbias, line_filters |
+| layout/ | Magic Tcl scripts of the stacks, the driver, the low bias, the line filters and the macro with their shared helpers, the finger merge of the stacks' extraction, the macro's LVS netlist writer, the strap capacitance reader and the macro picture |
+| spice/antsw.spice | top assembly of stacks, drivers, line filters, low bias, well diodes and the RF straps' resistance and capacitance |
 | spice/match.spice | the board's matching inductor |
 | rtl/ | sequencer, real-number model and its tt parameters |
 | tb/ | sequencer testbench, the sequencer driving the model, the model's tone bench, and the seq run script |

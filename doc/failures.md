@@ -181,9 +181,23 @@ four cores):
 | bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-5 | 0.6726 | -77.219 | -49.24 | 44.093 | 1.1496 | 0.15294 | 51 |
 | half step: 2 ps, 1 ps in the window | 0.6725 (-0.0001) | -77.198 (+0.0210) | -49.242 (-0.0020) | 44.093 (+0.0000) | 1.1494 (-0.0002) | 0.15295 (+0.0000) | 87 |
 | reltol 1e-6 | 0.6726 (+0.0000) | -77.187 (+0.0320) | -49.246 (-0.0060) | 44.093 (+0.0000) | 1.1499 (+0.0003) | 0.15299 (+0.0000) | 51 |
-| late window: 236 to 240 ns | 0.6727 (+0.0001) | -77.212 (+0.0070) | -49.237 (+0.0030) | 44.093 (+0.0000) | 1.1495 (-0.0001) | 0.15253 (-0.0004) | 83 | The chip bench keeps its 12-period bursts, because
+| late window: 236 to 240 ns | 0.6727 (+0.0001) | -77.212 (+0.0070) | -49.237 (+0.0030) | 44.093 (+0.0000) | 1.1495 (-0.0001) | 0.15253 (-0.0004) | 83 |
+
+The chip bench keeps its 12-period bursts, because
 its TX loss at tt agreed with the tx bench's steady state within 0.002 dB on
 the schematic stacks; the extracted figures are compared in the README.
+
+With the line filters and the driver junctions in the bench, the same target
+took 256 s of wall time on four cores of a machine on which the bench itself
+took 134 s of CPU against the 51 s above. driver_margin_v moved by at most
+3 uV, and every other figure stayed within the bounds above:
+
+| Run | il_db | hd3_dbc | hd2_dbm | harmonic_dbm | iso_db | off_margin_v | on_forward_v | junction_margin_v | driver_margin_v | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bench: 116 to 120 ns, 4 ps, 2 ps in the window, reltol 1e-5 | 0.6753 | -77.192 | -49.259 | -49.259 | 44.132 | 1.1478 | -0.15271 | 0.15271 | -0.0015153 | 134 |
+| half step: 2 ps, 1 ps in the window | 0.6751 (-0.0002) | -77.177 (+0.0150) | -49.245 (+0.0140) | -49.245 (+0.0140) | 44.132 (+0.0000) | 1.1459 (-0.0019) | -0.15206 (+0.0007) | 0.15206 (-0.0007) | -0.0015128 (+0.0000) | 223 |
+| reltol 1e-6 | 0.6752 (-0.0001) | -77.194 (-0.0020) | -49.273 (-0.0140) | -49.273 (-0.0140) | 44.133 (+0.0010) | 1.1503 (+0.0025) | -0.15308 (-0.0004) | 0.15308 (+0.0004) | -0.001517 (-0.0000) | 139 |
+| late window: 236 to 240 ns | 0.6752 (-0.0001) | -77.19 (+0.0020) | -49.254 (+0.0050) | -49.254 (+0.0050) | 44.133 (+0.0010) | 1.1476 (-0.0002) | -0.15226 (+0.0005) | 0.15226 (-0.0005) | -0.0015148 (+0.0000) | 233 |
 
 ## Stale MIM units under a redrawn capacitor
 
@@ -596,3 +610,54 @@ capacitor stays at 15 um, which holds every locked corner. The miss stands
 in signoff/pending as vswr10_crossing. A well capacitance that tracks the
 junctions (more deep n-well area, about 3300 um^2 more for the same 400 fF)
 is the way we see to close it.
+
+## Driver output junctions forward at 14 dBm
+
+The tx and stress benches took their junction figures over the stacks and
+wells only and saved no driver output, so nothing showed that the TX gate
+driver's output PMOS drain rides over VDD on every RF peak. The on TX stack's
+gates follow the swing and push about 0.5 mA of RF through their three
+10 kOhm resistors into the TX gate line, which the driver held through its
+28 um pull-up alone (123 Ohm at tt). The 180 Ohm bound of driver_rout had
+come from a 0.1 V forward allowance that the specification does not grant.
+Once the benches printed driver_margin_v (every driver output's PMOS drain to
+its n-well, NMOS drain to the substrate, and the low bias line), tx gave
+-0.061, -0.067 and -0.058 V at tt, slow and fast, and stress -0.084 V at tt
+and 1.98 V and -0.099 V at slow and 1.62 V, each set by the TX gate line. The
+RX bias line (-0.021 V, PMOS drain) and the RX gate line (-0.016 V, NMOS
+drain) went forward too, fed by the off RX stack. The TX and shunt bias lines
+and the low bias line rest on the low bias and kept about 0.18 V.
+
+A line that rests at a rail carries no DC current, so its driver's drain sits
+exactly at the rail and its junction at zero bias. Whatever RF is left at the
+drain puts the junction forward by its peak, so a filter divides the forward
+voltage but cannot bring it to zero. Only a resting level inside the rails
+would, as the low bias gives the TX and shunt bias lines. The specification
+puts an on gate at VDD, an off gate at ground and an off stack's drains and
+sources at VDD, and a level just under VDD would need a second regulator
+against the 1.3 uA left in the 10 uA budget. Three attempts, the first two
+on scratch copies of the tx deck at tt with the extracted leaves:
+
+- Capacitors alone, 4 pF from each of the TX gate, RX gate and RX bias lines
+  to VSS at the driver: -21.0, -9.3 and -7.0 mV. The capacitor shares the RF
+  with the driver's 123 Ohm, so a few mV would need tens of pF.
+- A series resistor from each driver to its line and a capacitor on the line
+  side, on every line that rests at a rail, the RX bias line's resistor
+  1.4 or 1.9 kOhm with 4 pF. In tx every drain stayed within 0.6 mV of its
+  rail (gate lines 10 or 19 kOhm with 0.5 to 2 pF). But the chip bench at
+  slow (gate lines 19 kOhm with 1 to 4 pF) gave settle 4.76 and 4.92 us and
+  ready_margin 252 and 92 ns (4.60 us and 407 ns before), because the RX
+  stack's end nodes charge through the RX bias line's resistor on the change
+  from RX to TX. The gate lines' resistors alone moved settle to 4.53 us and
+  dead_ns from 292 to 175 ns.
+- The design now (xschem/line_filters.sch): 20 kOhm and 1.35 pF on each gate
+  line, and 0.5 kOhm and 3.8 pF on the RX bias line, drawn as one leaf above
+  the low bias. On the drawn macro tx gives -1.5, -1.3 and -1.9 mV at tt,
+  slow and fast, and stress at most -3.4 mV (fast, 1.62 V), each time on the
+  RX bias line. At tt the TX gate line's drain keeps within 0.39 mV of VDD,
+  the RX gate line's within 0.10 mV of VSS and the shunt gate line's within
+  0.002 mV (a copy of the tx deck that printed every line). TX loss rose by
+  0.003 dB.
+
+The rows driver_junctions and driver_junctions_vswr stay in signoff/pending
+with these figures.
