@@ -114,10 +114,13 @@ signoff: all
 
 # MAIN BENCH
 # TX mode at 14 dBm at every corner, then the table that signoff leaves. The
-# configuration simulates every drawn leaf from its layout.
+# configuration simulates every drawn leaf from its layout. signoff sim exits
+# non-zero when any row of the bench misses, open rows too (driver_junctions),
+# so the table is printed either way and says what missed; a run that writes
+# no table stops here. The verdict is signoff run's (make check).
 .PHONY: table
 table: netlists layout merged
-	signoff sim signoff/antsw.toml tx
+	signoff sim signoff/antsw.toml tx || echo "table: a row of the tx bench missed; see the table"
 	cat build/signoff/antsw.sim.tx/spec/table.md
 
 # SEQUENCER FLOW
