@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/load_pull")
 LIMITS = Path("signoff/antsw.limits.toml")
-CELLS = ("tx_stack", "rx_stack", "shunt_stack", "driver", "lowbias")
+CELLS = ("tx_stack", "rx_stack", "shunt_stack", "driver", "lowbias", "line_filters")
 CONFIG = f"""include = "signoff/antsw.toml"
 
 [[bench]]

@@ -12,7 +12,7 @@ spec.loader.exec_module(load_pull)
 
 SOURCES = {"tx_stack": "extracted by the project", "rx_stack": "extracted by the project",
            "shunt_stack": "extracted by the project", "driver": "extracted by Magic",
-           "lowbias": "extracted by Magic"}
+           "lowbias": "extracted by Magic", "line_filters": "extracted by Magic"}
 
 
 # HELPERS
@@ -82,7 +82,7 @@ def test_record_names_the_model_run_and_its_netlists():
     text = load_pull.record_text([summary()], {"tt": transistors()})
     assert "`signoff sim build/load_pull/load_pull.toml load_pull --corner tt`" in text
     assert ("the netlists of tx_stack, rx_stack and shunt_stack as extracted by the project "
-            "and of driver and lowbias as extracted by Magic") in text
+            "and of driver, lowbias and line_filters as extracted by Magic") in text
 
 
 # STRESS10 SUMMARY LINES
@@ -293,7 +293,8 @@ def test_corner_without_transistor_runs_fails():
 # WHOLE SCRIPT ON STAND-IN RUNS
 
 NETLIST = "* tx_stack, extracted by the project\n* rx_stack, extracted by the project\n" \
-          "* shunt_stack, extracted by the project\n* driver, extracted by Magic\n* lowbias, extracted by Magic\n"
+          "* shunt_stack, extracted by the project\n* driver, extracted by Magic\n* lowbias, extracted by Magic\n" \
+          "* line_filters, extracted by Magic\n"
 
 
 def stand_in(tmp_path, monkeypatch, stress10_lines=None, stress10_exit=0, junctions="met", extra=""):

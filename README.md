@@ -190,9 +190,10 @@ The model bench (`benches/model.py model`) takes every parameter at the corner
 from .op, .ac and short transient block runs of the extracted stacks with
 their drivers, low bias and well diodes, runs the extracted TX path at 14 dBm
 in the same bench, then runs the model in Icarus with the same tone and prints
-il_error_db. Its block runs and TX path take the drivers without the line
-filters, which add 0.003 dB to the tx bench's TX loss at tt and about 27 ns
-to a gate line's time constant, and the model leaves both out. The power limit is the ANT voltage at which the first junction of
+il_error_db. Its TX path is the tx bench itself, line filters included. Its
+block runs take the drivers without the line filters, which add 0.003 dB to
+the tx bench's TX loss at tt and about 27 ns to a gate line's time constant,
+and the model leaves both out (il_error_db 0.0035 dB at tt, `signoff sim`). The power limit is the ANT voltage at which the first junction of
 any stack in TX mode loses its reverse bias, from the stacks' DC levels and
 their transfers from ANT at 900 MHz. The comp bench sweeps the model in power
 for p01db_stretch. The transistor power sweep (`make power-sweep`,
