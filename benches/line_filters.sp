@@ -2,7 +2,7 @@
 
 * DRIVERS
 * Each drive port returns to AC ground through 180 Ohm, the bound of
-* driver_rout, and the RX bias line's through the same.
+* driver_rout
 vdd vdd 0 {vdd}
 rtxg txg_in 0 180
 rrxg rxg_in 0 180

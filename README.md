@@ -12,8 +12,8 @@ and a break-before-make sequencer in SystemVerilog orders their edges. The bias
 lines of the stacks that carry the TX swing return to a regulated level of
 about 0.2 V rather than ground, so that every junction of an on stack stays
 reverse-biased at full swing. The gate lines and the RX bias line, which rest
-at a rail, reach their drivers through RC line filters that keep the stacks'
-RF off the drivers' output junctions. The stacks, the driver, the low bias and
+at a rail, reach their drivers through RC line filters that cut the stacks'
+RF at the drivers' output junctions to a few mV. The stacks, the driver, the low bias and
 the line filters are drawn in Magic, every bench simulates their extracted netlists, and
 antsw_macro assembles them with the sequencer's routed layout into one hard
 macro with its LEF. Sleep is a shutdown in which every stack and the low bias
