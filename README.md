@@ -387,39 +387,41 @@ when it had a core to itself.
 
 | Bench | One run (s) | Runs in CI |
 |---|---|---|
-| tx | 114 to 145 | 3 |
-| rx | 1 to 2 | 3, and 3 more for the RX driver fault |
-| match | 2 to 3 | 3 |
-| stress (four phases) | 171 to 254 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
-| stress10 (one phase) | 44 to 80 | 8 phases at 1.98 V and 8 at 1.62 V at each corner, 48 in all |
-| chip (94 us, every mode change and wake) | 920 to 1061 | 3 |
-| idle, sleep with the clock running | 184 | 1 |
-| idle, isolate, RX and TX (each through its ready count) | 940 to 969 | 1 each |
-| shutdown | 93 to 107 | 3 |
-| model | 317 to 327 | 3 |
-| comp | 145 to 157 | 3 |
-| seq (both logic benches) | 202 | 1, and 2 more for the sequencer faults |
-| flow | 204 | 1 |
-| lowbias_loop, lowbias_startup | 2 to 8 | 3 each |
-| macro_isolate | 38 to 44 | 3 |
+| tx | 147 to 160 | 3 |
+| rx | about 2 | 3, and 3 more for the RX driver fault |
+| match | 2 to 6 | 3 |
+| stress (four phases) | 199 to 309 | 3 at 1.98 V, 3 at 1.62 V, 5 mismatch samples, 3 more for the feed-forward fault |
+| stress10 (one phase) | 49 to 102 | 8 phases at 1.98 V and 8 at 1.62 V at each corner, 48 in all |
+| chip (94 us, every mode change and wake) | 984 to 1098 | 3 |
+| idle, sleep with the clock running | 182 | 1 |
+| idle, isolate, RX and TX (each through its ready count) | 964 to 1010 | 1 each |
+| shutdown | 117 to 126 | 3 |
+| model | 299 to 386 | 3 |
+| comp | 135 to 168 | 3 |
+| seq (both logic benches) | 303 | 1, and 2 more for the sequencer faults |
+| flow | 222 | 1 |
+| lowbias_loop, lowbias_startup | 2 to 18 | 3 each |
+| macro_isolate | 43 to 56 | 3 |
 | stack_ron (each stack), driver_rout, lowbias_lumped, line_filters | under 1 | 3 each |
 
-The whole CI (.ci/run) took 2733 s from that clone. The unit tests took 184 s
+The whole CI (.ci/run) took 3170 s from that clone. The unit tests took 201 s
 (most of it the clean-clone `make table` test), signoff/antsw.toml's spec
-check 1835 s and its fault check 270 s, and the macro's configuration DRC
-97 s and spec 72 s. The spec check is bound by the total CPU time of its runs
-over the 8 cores rather than by one run.
+check 2063 s and its fault check 320 s, and the macro's configuration DRC
+148 s and spec 92 s. The spec check is bound by the total CPU time of its
+runs over the 8 cores rather than by one run. The runs of every
+configuration, its fault runs included, add up to about 16,800 s of one core.
 
 This run was on a slower machine than the CI run before it, which took
 1195 s for the whole CI, with the chip runs at 306 to 312 s and the long idle
 runs at 344 to 373 s. seq and flow, which the line filters do not touch, took
-2.8 and 2.4 times as long here, tx 2.3 to 3.3 times, idle 2.5 to 2.9 times
-and chip 2.9 to 3.5 times. A chip run at slow on the design before the line
+4.2 and 2.6 times as long here, tx 3.0 to 3.6 times, idle 2.6 to 2.9 times
+and chip 3.2 to 3.6 times. A chip run at slow on the design before the line
 filters took 697 s of CPU on this machine with few other runs beside it. The
 line filters add one configuration of under a minute. On this machine the
-whole CI is over the 30 minutes that the specification aims at, and the chip
-and the three long idle runs are over the 600 s budget of one run; no run
-on the earlier machine was.
+whole CI is over the 30 minutes that the specification aims at, the chip and
+the three long idle runs are over the 600 s budget of one run, and the sum is
+over the 12,000 s that lets CI land on 2 cores; no run on the earlier machine
+was over its budget. The case stands in signoff/pending (ci_budget).
 
 ## Planted faults
 
@@ -635,7 +637,8 @@ driver_rout bound of 180 Ohm is the driver that its rows assume.
 On the drawn macro (last CI run, extracted) the RX bias line's driver drain
 rides 1.3 to 1.9 mV over VDD in tx and up to 3.4 mV at VSWR 3, and sets
 driver_margin_v at every corner. At tt the TX gate line's drain stays within
-0.39 mV of VDD and the RX gate line's within 0.10 mV of VSS. Those are forward
+0.39 mV of VDD and the RX gate line's within 0.10 mV of VSS (a copy of the tx
+deck that printed each line). Those are forward
 peaks, so the rows driver_junctions and driver_junctions_vswr stay unmet and
 open: a filter divides the RF at a rail-held drain but cannot bring its
 junction off zero bias (doc/failures.md).
